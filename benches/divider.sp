@@ -1,0 +1,45 @@
+* islquad divider bench
+
+.param fin_ghz=1.52
+.param fin={fin_ghz*1g}
+
+* supplies and references
+vcc vcc 0 {vdd}
+vccl vccl 0 {vdd}
+vref vref 0 {vdd}
+iref vref iref 100u
+irefl vref irefl 100u
+
+* LO at 0 dBm from 50 ohm
+vlo lo_source 0 sin(0 0.632 {fin})
+rlo lo_source lo 50
+
+* baseband at common mode, 100 ohm per pin
+vbb bb_source 0 1.5
+rbip bb_source bbip 100
+rbin bb_source bbin 100
+rbqp bb_source bbqp 100
+rbqn bb_source bbqn 100
+
+* modulator and IF VGA input
+.include cells/islquad.spice
+xdut vcc 0 lo bbip bbin bbqp bbqn ifp ifn iref islquad
+xload ifp ifn irefl vccl 0 ifvga_input
+
+* start-up noise at one latch output
+.include benches/kick.inc
+
+.include build/benches/divider.save.inc
+.save v(lo) v(xdut.loip) v(xdut.loin) v(xdut.ckp) v(xdut.ckn)
+.save v(xdut.xdiv.m1p) v(xdut.xdiv.m1n) v(xdut.xdiv.s1p) v(xdut.xdiv.s1n)
+.save v(xdut.xdiv.m2p) v(xdut.xdiv.m2n) v(xdut.xdiv.s2p) v(xdut.xdiv.s2n)
+
+* 20 ns to start, then at least eight divider periods
+.tran 1p {20n+44/fin} 0 {0.02/fin}
+
+.control
+run
+write divider.raw
+.endc
+
+.end

@@ -1,0 +1,61 @@
+* islquad phasor bench
+
+* windows: zero, +I, -I, +Q, -Q, each settling then integrating four IF periods
+.param window_first=20n
+.param window_step=18.6n
+.param window_settle=7.9n
+.param edge=200p
+.param common=1.5
+.param half=0.5
+
+* supplies and references
+vcc vcc 0 {vdd}
+vccl vccl 0 {vdd}
+vref vref 0 {vdd}
+iref vref iref 100u
+irefl vref irefl 100u
+
+* LO at 0 dBm from 50 ohm
+vlo lo_source 0 sin(0 0.632 1.52g)
+rlo lo_source lo 50
+
+* baseband, 1.0 V differential DC per window, 100 ohm per pin
+vbip bip_source 0 pwl(0 {common}
++ {window_first+window_step} {common} {window_first+window_step+edge} {common+half}
++ {window_first+2*window_step} {common+half} {window_first+2*window_step+edge} {common-half}
++ {window_first+3*window_step} {common-half} {window_first+3*window_step+edge} {common})
+vbin bin_source 0 pwl(0 {common}
++ {window_first+window_step} {common} {window_first+window_step+edge} {common-half}
++ {window_first+2*window_step} {common-half} {window_first+2*window_step+edge} {common+half}
++ {window_first+3*window_step} {common+half} {window_first+3*window_step+edge} {common})
+vbqp bqp_source 0 pwl(0 {common}
++ {window_first+3*window_step} {common} {window_first+3*window_step+edge} {common+half}
++ {window_first+4*window_step} {common+half} {window_first+4*window_step+edge} {common-half})
+vbqn bqn_source 0 pwl(0 {common}
++ {window_first+3*window_step} {common} {window_first+3*window_step+edge} {common-half}
++ {window_first+4*window_step} {common-half} {window_first+4*window_step+edge} {common+half})
+rbip bip_source bbip 100
+rbin bin_source bbin 100
+rbqp bqp_source bbqp 100
+rbqn bqn_source bbqn 100
+
+* modulator and IF VGA input
+.include cells/islquad.spice
+xdut vcc 0 lo bbip bbin bbqp bbqn ifp ifn iref islquad
+xload ifp ifn irefl vccl 0 ifvga_input
+
+* start-up noise at one latch output
+.include benches/kick.inc
+
+.include build/benches/phasor.save.inc
+.save v(ifp) v(ifn) i(vcc) v(lo)
+.save v(xdut.xmi.qbp) v(xdut.xmi.qbn) v(xdut.xmq.qbp) v(xdut.xmq.qbn)
+
+.tran 2p 114n 0 4p
+
+.control
+run
+write phasor.raw
+.endc
+
+.end

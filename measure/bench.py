@@ -1,0 +1,103 @@
+"""What every bench's measurement shares: the run folder, its netlist, its raw file and the collector-emitter check."""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+from . import netlist, raw
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ngspice's words when the operating point failed and a transient one stood in
+FALLBACK = re.compile(r"transient op|gmin stepping failed.*\n(?:.*\n)*?.*source stepping failed", re.I)
+
+
+def folder(arguments):
+    """The run folder: the first argument, else $SIGNOFF_DIR."""
+    place = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
+    if not place or not os.path.isdir(place):
+        raise MeasureError(f"no run folder ({place!r}); give one or set SIGNOFF_DIR")
+    return place
+
+
+def netlist_texts(place):
+    """The deck that ran (last) and every file that it includes, found from the run folder or the project's root."""
+    path = os.path.join(place, "run.sp")
+    if not os.path.exists(path):
+        raise MeasureError("the run folder has no run.sp")
+    with open(path) as file:
+        deck = file.read()
+    texts = []
+    for name in netlist.includes(deck):
+        found = [where for where in (os.path.join(place, name), name) if os.path.exists(where)]
+        if not found:
+            raise MeasureError(f"the deck includes {name}, which is missing")
+        with open(found[0]) as file:
+            texts.append(file.read())
+    return texts + [deck]
+
+
+def check_operating_point(place):
+    """Fail where ngspice went on from a transient operating point, with coupling capacitors uncharged."""
+    path = os.path.join(place, "run.log")
+    if not os.path.exists(path):
+        raise MeasureError("the run folder has no run.log")
+    with open(path, errors="replace") as file:
+        text = file.read()
+    if FALLBACK.search(text):
+        raise MeasureError("the operating point did not converge (ngspice fell back to a transient one)")
+
+
+def vectors(place, name):
+    try:
+        return raw.read(os.path.join(place, name))
+    except raw.RawError as error:
+        raise MeasureError(str(error)) from None
+
+
+def vector(data, name):
+    if name == "v(0)":
+        return np.zeros_like(data["time"])
+    if name not in data:
+        raise MeasureError(f"the raw file has no vector {name}")
+    return data[name]
+
+
+def vce_max(data, texts):
+    """The largest v(c) - v(e) of any npn13G2 of the netlist, over the whole run."""
+    devices = netlist.transistors(texts)
+    if not devices:
+        raise MeasureError("the netlist holds no npn13G2")
+    worst, where = -np.inf, None
+    for name, collector, emitter in devices:
+        value = np.max(vector(data, f"v({collector})") - vector(data, f"v({emitter})"))
+        if value > worst:
+            worst, where = value, name
+    return worst, where, len(devices)
+
+
+def check_figures(figures):
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is not a number")
+
+
+def main(measure, arguments):
+    """Run a bench's measurement, printing figures; any failure exits non-zero with its reason."""
+    try:
+        place = folder(arguments)
+        figures, notes = measure(place)
+        check_figures(figures)
+    except (MeasureError, netlist.NetlistError) as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"# {note}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
