@@ -1,12 +1,13 @@
 * islquad phasor bench
 
-* windows: zero, +I, -I, +Q, -Q, each settling then integrating four IF periods
+* windows: zero, +I, -I, +Q, -Q and the +I peak, each settling then integrating four IF periods
 .param window_first=20n
 .param window_step=18.6n
 .param window_settle=7.9n
 .param edge=200p
 .param common=1.5
 .param half=0.5
+.param peak=0.65
 
 * supplies and references
 vcc vcc 0 {vdd}
@@ -23,17 +24,21 @@ rlo lo_source lo 50
 vbip bip_source 0 pwl(0 {common}
 + {window_first+window_step} {common} {window_first+window_step+edge} {common+half}
 + {window_first+2*window_step} {common+half} {window_first+2*window_step+edge} {common-half}
-+ {window_first+3*window_step} {common-half} {window_first+3*window_step+edge} {common})
++ {window_first+3*window_step} {common-half} {window_first+3*window_step+edge} {common}
++ {window_first+5*window_step} {common} {window_first+5*window_step+edge} {common+peak})
 vbin bin_source 0 pwl(0 {common}
 + {window_first+window_step} {common} {window_first+window_step+edge} {common-half}
 + {window_first+2*window_step} {common-half} {window_first+2*window_step+edge} {common+half}
-+ {window_first+3*window_step} {common+half} {window_first+3*window_step+edge} {common})
++ {window_first+3*window_step} {common+half} {window_first+3*window_step+edge} {common}
++ {window_first+5*window_step} {common} {window_first+5*window_step+edge} {common-peak})
 vbqp bqp_source 0 pwl(0 {common}
 + {window_first+3*window_step} {common} {window_first+3*window_step+edge} {common+half}
-+ {window_first+4*window_step} {common+half} {window_first+4*window_step+edge} {common-half})
++ {window_first+4*window_step} {common+half} {window_first+4*window_step+edge} {common-half}
++ {window_first+5*window_step} {common-half} {window_first+5*window_step+edge} {common})
 vbqn bqn_source 0 pwl(0 {common}
 + {window_first+3*window_step} {common} {window_first+3*window_step+edge} {common-half}
-+ {window_first+4*window_step} {common-half} {window_first+4*window_step+edge} {common+half})
++ {window_first+4*window_step} {common-half} {window_first+4*window_step+edge} {common+half}
++ {window_first+5*window_step} {common+half} {window_first+5*window_step+edge} {common})
 rbip bip_source bbip 100
 rbin bin_source bbin 100
 rbqp bqp_source bbqp 100
@@ -50,8 +55,10 @@ xload ifp ifn irefl vccl 0 ifvga_input
 .include build/benches/phasor.save.inc
 .save v(ifp) v(ifn) i(vcc) v(lo)
 .save v(xdut.xmi.qbp) v(xdut.xmi.qbn) v(xdut.xmq.qbp) v(xdut.xmq.qbn)
+.save v(xdut.xmi.dp) v(xdut.xmi.dn) v(xdut.xmi.sp) v(xdut.xmi.sn)
+.save @n.xdut.xmi.xm1.nsg13_hv_nmos[vdss] @n.xdut.xmi.xm2.nsg13_hv_nmos[vdss]
 
-.tran 2p 114n 0 4p
+.tran 2p 133n 0 4p
 
 .control
 run

@@ -9,6 +9,7 @@ from . import bench, signal
 
 WINDOWS = ("zero", "plus_i", "minus_i", "plus_q", "minus_q")
 DRIVE_V = 1.0
+PEAK_V = 1.3
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -86,11 +87,26 @@ def figures(time, output, lo_i, lo_q, supply, starts, frequency=signal.F_IF):
     }
 
 
+def headroom(time, drains, sources, saturation, starts, frequency=signal.F_IF):
+    """Least Vds - Vdsat of the baseband pair and least Vds of its tails, in the +I window and the peak window."""
+    found = {}
+    for name, start in zip(("1v0", "1v3"), starts):
+        window = (time >= start) & (time <= start + 4 / frequency)
+        if np.count_nonzero(window) < 2:
+            raise bench.MeasureError("no samples in a headroom window")
+        found[f"pair_headroom_{name}_v"] = min(np.min((drain - source - vdsat)[window]) for drain, source, vdsat in zip(drains, sources, saturation))
+        found[f"tail_vds_{name}_v"] = min(np.min(source[window]) for source in sources)
+    return found
+
+
 # Nodes of the bench
 OUTPUT = ("v(ifp)", "v(ifn)")
 LO_I = ("v(xdut.xmi.qbp)", "v(xdut.xmi.qbn)")
 LO_Q = ("v(xdut.xmq.qbp)", "v(xdut.xmq.qbn)")
 SUPPLY = "i(vcc)"
+DRAINS = ("v(xdut.xmi.dp)", "v(xdut.xmi.dn)")
+SOURCES = ("v(xdut.xmi.sp)", "v(xdut.xmi.sn)")
+SATURATION = ("v(@n.xdut.xmi.xm1.nsg13_hv_nmos[vdss])", "v(@n.xdut.xmi.xm2.nsg13_hv_nmos[vdss])")
 
 
 def measure(place):
@@ -102,6 +118,13 @@ def measure(place):
     time = bench.vector(data, "time")
     difference = lambda pair: bench.vector(data, pair[0]) - bench.vector(data, pair[1])
     result = figures(time, difference(OUTPUT), difference(LO_I), difference(LO_Q), bench.vector(data, SUPPLY), starts)
+    peak = starts[-1] + found["window_step"]
+    try:
+        result["out_1v3_mv"] = 1000 * abs(signal.phasor(time, difference(OUTPUT), peak))
+    except signal.SignalError as error:
+        raise bench.MeasureError(str(error)) from None
+    take = lambda names: [bench.vector(data, name) for name in names]
+    result |= headroom(time, take(DRAINS), take(SOURCES), take(SATURATION), [starts[1], peak])
     worst, where, count = bench.vce_max(data, texts)
     result["vce_max_v"] = worst
     return result, [f"largest collector-emitter voltage at {where}, of {count} npn13G2"]

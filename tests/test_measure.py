@@ -247,3 +247,24 @@ def test_transient_operating_point_fails(tmp_path):
         bench.check_operating_point(tmp_path)
     (tmp_path / "run.log").write_text("Initial Transient Solution\n")
     bench.check_operating_point(tmp_path)
+
+
+def test_headroom_picks_the_least_in_either_order():
+    time = axis(60e-9)
+    starts = [10e-9, 40e-9]
+    dip = np.where((time > 12e-9) & (time < 13e-9), 0.2, 0.0)
+    for first, second in ((dip, 0 * dip), (0 * dip, dip)):
+        drains = [np.full_like(time, 1.8) - first, np.full_like(time, 1.8) - second]
+        sources = [np.full_like(time, 0.3), np.full_like(time, 0.3) - 0.05 * (time > 40e-9)]
+        saturation = [np.full_like(time, 0.4), np.full_like(time, 0.4)]
+        found = phasor.headroom(time, drains, sources, saturation, starts)
+        assert found["pair_headroom_1v0_v"] == pytest.approx(0.9)
+        assert found["pair_headroom_1v3_v"] == pytest.approx(1.1)
+        assert found["tail_vds_1v0_v"] == pytest.approx(0.3)
+        assert found["tail_vds_1v3_v"] == pytest.approx(0.25)
+
+
+def test_ratio_ignores_divider_edges_after_the_last_lo_edge():
+    time, lo, output = divided(4, stop=80.2e-9)
+    lo[time > 79.9e-9] = -0.3
+    assert divider.ratio(time, lo, output) == pytest.approx(4.0)

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan of islquad was reviewed against the specification before design, and again later. Each
+finding below names its failing case, its severity, the fix (or why there is none) and the test or
+run that covers it, with that cover's state in this revision. Runs are named as the signoff bench
+and corner that make them; every figure here is from the schematic.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and state
+   * - DR-1
+     - The image formula took the upper sideband as wanted, so a correct modulator (Q lags I) read
+       about -45 dBc and the LO-swap fault would have passed.
+     - Serious
+     - The lower sideband is wanted: image_dbc = 20 log10(\|P_I + jP_Q\| / \|P_I - jP_Q\|), in the
+       measurement and the datasheet alike.
+     - ``tests/test_measure.py`` (Q lagging gives over 60 dBc, Q leading under -60 dBc): passes.
+       The LO-swap fault is not built yet and is listed in ``signoff/pending``.
+   * - DR-2
+     - A divider that never starts, or divides by two, read a settling time of 0 ns.
+     - Serious
+     - The settled window must hold 8 divider periods of exactly 4 LO periods and 0.2 V per side,
+       or ``measure.ramp`` prints no figure and the run fails.
+     - ``tests/test_measure.py`` (flat output, divide-by-two, small swing): passes.
+   * - DR-3
+     - The unused S2D base lagged the supply ramp, raising the LO-side device's Vce and adding an
+       input offset.
+     - Serious
+     - VBLO = VCC - 0.30 V from 0.59 kohm, both bases on 8 ns time constants (4 kohm with 2 pF,
+       0.8 kohm with 10 pF), VQB and VBLO decoupled to VCC.
+     - ``ramp`` at ss_cold prints ``s2d_lag_mv`` and ``vce_max_v``; see the README for the run.
+   * - DR-4
+     - Fixed tails with rppd loads moved the latch swing out of its window, and unequal sample and
+       hold currents overstressed the followers.
+     - Serious
+     - Both phases share one 0.8 mA tail, and the hold pair is weakened by 150 ohm of emitter
+       degeneration instead.
+     - ``divider`` prints every latch's swing in both phases (``swing_*_v``); at tt 0.297 to 0.309 V
+       from 0.5 to 3.2 GHz.
+   * - DR-5
+     - The IF VGA input pair kept a full supply while VCC ramped from 0 V.
+     - Serious
+     - VCCL and IREFL follow VCC and IREF in every bench.
+     - ``benches/ramp.sp``; ``vce_ramp``.
+   * - DR-6
+     - A fault patched into the divider's SPICE stops acting once its layout is simulated.
+     - Serious
+     - Circuit faults go into the mixer and the bias, which stay schematic; the layout fault
+       patches the layout script.
+     - Not built yet; listed in ``signoff/pending``.
+   * - DR-7
+     - At 5 mV offset per path the worst of 30 samples fell below 35 dBc in 5 to 8% of seed sets.
+     - Serious
+     - 3.5 mV sigma per mixer: each tail is ten separate 120 um2 units (m would share one draw),
+       1.3 kohm degeneration, quad devices as separate instances.
+     - ``phasor`` prints ``offset_i_mv`` and ``offset_q_mv``; ``leakage_mismatch`` over 30 samples.
+   * - DR-8
+     - Long-gate tails on one bias line gave a 125 ns time constant, so the divider swing lagged
+       the ramp.
+     - Serious
+     - VBND feeds the LO tails alone from an open-loop copy of the reference core (about 6 ns),
+       VBNM the mixers.
+     - ``startup`` at every corner.
+   * - DR-9
+     - The ramp bench costs about 8 phasor runs and can stall at -40 C.
+     - Serious
+     - Gear integration and reltol=1e-4 for every bench, ``minutes`` set on the ramp bench, and the
+       ramp run at ss_cold first.
+     - ``ramp`` at ss_cold; its run time is in the README.
+   * - DR-10
+     - The baseband pair's headroom was taken at the LO peak, where the quad emitters are
+       highest.
+     - Minor
+     - VQB = VCC - 0.35 V, and the phasor bench prints the pair's least Vds - Vdsat over the LO
+       cycle.
+     - ``phasor`` prints ``pair_headroom_1v0_v``, ``pair_headroom_1v3_v`` and the tails' least Vds
+       (``tail_vds_*_v``).
+   * - DR-11
+     - The 1 pF coupling into the quad bases left less LO than budgeted.
+     - Minor
+     - The budget is set at the quad bases: at least 0.23 V peak differential and 10 V/ns.
+     - ``phasor`` prints ``lo_amp_*_v`` and ``lo_slew_*_vns``.
+   * - DR-12
+     - Counting any crossing let an inverted Q LO read 0 degrees, and loose T and f allowed a
+       factor of 4 in the output.
+     - Minor
+     - Rising crossings only, f = 380 MHz, T the whole four-period window.
+     - ``tests/test_measure.py`` (inverted Q reads 180 degrees, a 100 mV output reads 100 mV):
+       passes.
+   * - DR-13
+     - The model counted carrier leakage twice.
+     - Minor
+     - The model adds only the residual leakage phasor.
+     - The model is not built yet; listed in ``signoff/pending``.
+   * - DR-14
+     - A divider bench without the summing loads saturated the quads.
+     - Minor
+     - Every bench builds on the whole top and the IF VGA input.
+     - ``divider``.
+   * - DR-15
+     - A failed operating point silently became a transient one with uncharged coupling
+       capacitors.
+     - Minor
+     - Each measurement fails when the run log shows ngspice's transient fallback.
+     - ``tests/test_measure.py`` (a log with the fallback fails): passes.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and state
+   * - 2-1
+     - A hold pair of half the emitter area at equal current has the same gm as the sample pair,
+       so the asymmetric latch could be built without its asymmetry and no row would notice.
+     - Serious
+     - The hold pair is degenerated (150 ohm per emitter), never shrunk, and the sample-to-hold
+       transconductance ratio is held at 2.0 or more at every corner.
+     - Row ``latch_asymmetry`` of ``signoff/islquad.toml`` (bench ``latch``).

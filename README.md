@@ -1,0 +1,92 @@
+# islquad
+
+islquad is a 380 MHz I/Q modulator for the transmit path of a W-CDMA handset radio in IHP SG13G2.
+A 1.52 GHz LO at 0 dBm is made differential by one npn13G2 pair and divided by four into
+quadrature by a Johnson counter of asymmetric CML latches. Emitter followers carry the two 380 MHz
+phases to two Gilbert cells, whose degenerated sg13_hv nFET pairs take balanced I and Q at 1.5 V
+common mode. Both cells share one pair of rsil loads, so their collector currents sum into one
+differential IF output. A mirror bias tree fed by a 100 uA reference current sets every tail.
+
+Each latch steers one tail between a strong sample pair and a hold pair that is weakened by
+emitter degeneration, so the hold-to-sample handover is fast while both phases swing alike.
+
+```
+            +----------+  CKP/CKN  +--------------------------+  LOI  +-----------+
+ LO (50R) ->| lo_input |---------->| divider                  |------>| mixer (I) |--+
+            +----------+           | 4 asymmetric latches,    |  LOQ  +-----------+  |  IFP/IFN
+                                   | Johnson /4, EF buffers   |------>| mixer (Q) |--+---------> IF VGA
+            +----------+           +--------------------------+       +-----------+  |
+ IREF ----->| bias     |--- VBND (LO tails), VBNM (mixer tails), VQB, VBLO   BBI, BBQ   rsil loads
+            +----------+
+```
+
+## Results at the typical corner
+
+RESULTS
+
+## Using it
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3 with NumPy and pytest, and
+`signoff`, the sign-off command installed on the design machines. The project signs off only what
+`signoff run` ends with a last line of SIGNOFF PASS; SIGNOFF OPEN means that everything that
+failed stands in `signoff/pending`.
+
+Run the modulator at the typical corner and print its figures:
+
+    make sim
+
+Run the tests of the measurement scripts:
+
+    make test
+
+`make signoff` runs the whole sign-off (every bench at every corner, with 30 mismatch samples),
+which is what `.ci/run` does after the build and the tests.
+
+| Path | Contents |
+|---|---|
+| `cells/` | One hand-written SPICE subcircuit a block: `islquad` (top), `lo_input`, `divider`, `mixer`, `bias`, and the bench load `ifvga_input` |
+| `benches/` | ngspice decks: `phasor`, `divider`, `ramp`, `latch` |
+| `measure/` | The benches' measurement scripts, which read each run's raw file |
+| `tests/` | Known-answer tests of the measurement scripts |
+| `signoff/` | The sign-off configuration, the locked limits and the list of open items |
+| `doc/` | Design review and design failures |
+
+## Ports
+
+| Port | Level |
+|---|---|
+| VCC, GND | 2.7 to 3.3 V, -40 to 85 C |
+| LO | 0.5 to 3.2 GHz sine from 50 ohm, 0 dBm; 1.52 GHz in use |
+| BBIP, BBIN, BBQP, BBQN | 1.5 V common mode, up to 1.0 V differential DC (1.3 V peak) |
+| IFP, IFN | 380 MHz differential, common mode VCC - 0.25 V, into the IF VGA input pair |
+| IREF | 100 uA pushed into the pin |
+
+## Benches and figures
+
+Every bench simulates the whole top with a copy of the IF VGA input pair as load. The LO comes
+from a 50 ohm source and each baseband pin through 100 ohm. A seeded noise current at one latch
+output starts the counter, and every measurement fails when ngspice fell back to a transient
+operating point. Every bench prints `vce_max_v`, the largest collector to emitter voltage of any
+npn13G2 of the netlist that the run simulated.
+
+| Bench | Stimulus | Figures |
+|---|---|---|
+| `phasor` | LO at 1.52 GHz; baseband windows zero, +I, -I, +Q, -Q at 1.0 V differential DC, then +I at 1.3 V | `out_mv`, `image_dbc`, `leakage_dbc`, `lo_error_deg`, `idd_ma`, each mixer's input-referred offset, LO amplitude and edge rate at the quad bases, the baseband pair's headroom |
+| `divider` | LO at 0.5 to 3.2 GHz (6 GHz at tt), baseband at common mode | `ratio`, every latch's swing in its sample and hold phases |
+| `ramp` | VCC, the reference currents and the baseband rise from zero in 1 us with the LO running | `settle_ns`, the S2D base lag at the end of the ramp |
+| `latch` | Sample and hold pairs on their own 0.8 mA tails | `gm_ratio`, sample over hold transconductance |
+
+A phasor is (2/T) times the integral of v(IFP) - v(IFN) times exp(-j w t) over four IF periods,
+with t counted from the LO source. With P_I = (P(+I) - P(-I))/2 and P_Q alike, the image figure is
+20 log10(|P_I + jP_Q| / |P_I - jP_Q|): Q lags I, so the lower sideband is wanted and a correct
+modulator gives a large positive figure. Leakage is 20 log10(|P(+I)| / |P(zero)|).
+
+## Status
+
+The whole circuit is transistors (schematic) and works at every corner that CI runs. What is not
+met or not built yet is listed in `signoff/pending`: the divider layout, the real-number model and
+its bench, the planted faults and the datasheet. The baseband offset-trim DAC with its
+carrier-leakage search is a later extension.
+
+CI (`.ci/run`) installs its Python packages, builds the bench files, runs the tests, runs
+`signoff run signoff/islquad.toml` whole and prints `signoff/pending`. CITIME
