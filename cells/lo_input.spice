@@ -24,9 +24,20 @@ xcwcp colp GND cparasitic c=10f
 xcwcn coln GND cparasitic c=10f
 xmtail emit VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=10 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; 1.0 mA
 
+* Limiting stage
+* Square the clock before it reaches the latches. A 0.5 GHz sine gave 2.5 V/ns at the clock pairs,
+* slow enough for master and slave to be open together, and at ff_hot a slave raced through.
+xqlp limp coln lemit GND npn13G2 Nx=1 ; 1 mA peak, as the input pair
+xqln limn colp lemit GND npn13G2 Nx=1 ; matched to xqlp
+xrllp VCC limp GND rppd w=4u l=3.58u ; 250 ohm, 0.25 V swing
+xrlln VCC limn GND rppd w=4u l=3.58u ; 250 ohm, 0.25 V swing
+xcwlp limp GND cparasitic c=10f
+xcwln limn GND cparasitic c=10f
+xmltail lemit VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=10 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; 1.0 mA
+
 * Clock followers
-xqfp VCC coln CKP GND npn13G2 Nx=1 ; 0.5 mA into four latch clock pairs
-xqfn VCC colp CKN GND npn13G2 Nx=1 ; 0.5 mA into four latch clock pairs
+xqfp VCC limn CKP GND npn13G2 Nx=1 ; 0.5 mA into four latch clock pairs
+xqfn VCC limp CKN GND npn13G2 Nx=1 ; 0.5 mA into four latch clock pairs
 xmfp CKP VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=5 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; 0.5 mA
 xmfn CKN VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=5 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; 0.5 mA
 xcwkp CKP GND cparasitic c=20f

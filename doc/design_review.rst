@@ -133,3 +133,28 @@ Second review
      - The hold pair is degenerated (150 ohm per emitter), never shrunk, and the sample-to-hold
        transconductance ratio is held at 2.0 or more at every corner.
      - Row ``latch_asymmetry`` of ``signoff/islquad.toml`` (bench ``latch``).
+
+Found in simulation
+-------------------
+
+The first whole-circuit runs changed the architecture in one place, and the change was reviewed
+the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and state
+   * - S-1
+     - At ff_hot and 0.5 GHz the input pair alone gave 2.0 V/ns clock edges, master and slave
+       were open together at each falling edge, and the counter divided by 1.34.
+     - Serious
+     - ``lo_input`` gains a limiting stage (1.0 mA, 250 ohm rppd loads) between the input pair and
+       the clock followers; the edge is 5.7 V/ns at 0.5 GHz. Its devices sit at about one Vbe of
+       collector to emitter, and its forward base-collector bias is at most the input pair's swing
+       (0.25 to 0.29 V). The supply budget grows by 1.0 mA.
+     - ``divider`` at ff_hot, 0.5 GHz: ratio 4.000; ``vce_divider`` at every corner.

@@ -3,3 +3,47 @@ Design failures
 
 Each failure met while designing islquad, with its cause and fix. The runs named are the
 schematic benches of ``signoff/islquad.toml``.
+
+Hold pair too strong at ff_hot
+------------------------------
+
+With 100 ohm in each hold-pair emitter the ``latch`` bench gave a sample-to-hold transconductance
+ratio of 1.96 at ff_hot, under its floor of 2.0. The base and emitter resistance of the sample pair
+already cut its transconductance to about 10.4 mS (not the 15.4 mS of 0.4 mA over kT/q), and they
+cut the degenerated hold pair's far less. The hold resistors were raised to 150 ohm, which gives a
+ratio of 2.45 at ff_hot and 2.87 at ss_cold while the latch still swings 0.27 to 0.33 V per side
+in both phases.
+
+Race-through at 0.5 GHz, ff_hot
+-------------------------------
+
+The ``divider`` bench at ff_hot and 0.5 GHz counted 1.34 LO periods per divider period. A 0 dBm
+sine at 0.5 GHz left the single-ended-to-differential pair with clock edges of only 2.0 V/ns at
+the latches, so at each falling edge a master opened while its slave had not yet closed, and the
+new state ran through both. Less hold degeneration (100 or 50 ohm) and a larger input-pair load
+did not cure it. A limiting stage (1.0 mA, 250 ohm loads) now sits between the input pair and
+the clock followers, which raises the edge to 5.7 V/ns at 0.5 GHz and restores division by four.
+
+Latch swing read at the clock crossing
+--------------------------------------
+
+The first ``divider`` measurement read each latch's swing 2 ps before the clock crossing that
+ends a phase, and gave 0.07 V for the hold phase at 0.5 GHz. With slow LO edges the handover is
+well under way at the crossing. The swing is now read in the middle of each phase.
+
+Division counted past the end of the run
+----------------------------------------
+
+At 1.0 and 2.4 GHz the ``divider`` measurement stopped with no figure, because the last divider
+edge of the run came after the last LO edge, outside the counted LO periods. Only divider edges
+inside the LO's edges are now counted.
+
+No current source from VCC in the bias
+--------------------------------------
+
+The bias was planned to mirror IREF up into a stronger VBND diode, which needs a device that
+sources current from VCC. The kit's blocks here use no PMOS, so VBND and VBNM are instead driven
+by nFET follower copies of the reference core, open loop, which keeps each line's capacitance out
+of the IREF loop (step time constants of 5 to 7 ns). VBNM's copy swaps the two gate geometries and
+uses four followers into five diodes to hold its unit current within 1.5% of 100 uA at tt,
+ss_cold and ff_hot; that ratio rests on simulation and has not been run over mismatch.

@@ -268,3 +268,13 @@ def test_ratio_ignores_divider_edges_after_the_last_lo_edge():
     time, lo, output = divided(4, stop=80.2e-9)
     lo[time > 79.9e-9] = -0.3
     assert divider.ratio(time, lo, output) == pytest.approx(4.0)
+
+
+def test_unknown_subcircuit_fails():
+    with pytest.raises(netlist.NetlistError):
+        netlist.transistors([CELLS, "* bench\nxdut vcc 0 out top\nxother a b missing_cell\n"])
+
+
+def test_includes_are_listed():
+    assert netlist.includes('* deck\n.include cells/islquad.spice\n.INCLUDE "build/a.inc"\n.lib x y\n') == [
+        "cells/islquad.spice", "build/a.inc"]
