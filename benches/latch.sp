@@ -6,7 +6,8 @@ vref vref 0 {vdd}
 iref vref iref 100u
 xbias iref vbnd vbnm vqb vblo vcc 0 bias
 
-* both pairs at the latch's output level, each on a real 0.8 mA tail
+* both pairs of the divider's latch at its output level, each on a real 0.8 mA tail
+.include cells/divider.spice
 .param level={vdd-0.15}
 vlevel inn 0 {level}
 vdelta inp inn 0
