@@ -38,20 +38,21 @@ First review
      - Serious
      - VBLO = VCC - 0.30 V from 0.59 kohm, both bases on 8 ns time constants (4 kohm with 2 pF,
        0.8 kohm with 10 pF), VQB and VBLO decoupled to VCC.
-     - ``ramp`` at ss_cold prints ``s2d_lag_mv`` and ``vce_max_v``; see the README for the run.
+     - ``ramp`` prints ``s2d_lag_mv`` and ``vce_max_v``: at ss_cold the unused base lags by
+       -3.0 mV at the end of the ramp and the largest Vce is 1.31 V (limit 1.5 V).
    * - DR-4
      - Fixed tails with rppd loads moved the latch swing out of its window, and unequal sample and
        hold currents overstressed the followers.
      - Serious
      - Both phases share one 0.8 mA tail, and the hold pair is weakened by 150 ohm of emitter
        degeneration instead.
-     - ``divider`` prints every latch's swing in both phases (``swing_*_v``); at tt 0.297 to 0.309 V
-       from 0.5 to 3.2 GHz.
+     - ``divider`` prints every latch's swing in both phases (``swing_*_v``): from 0.5 to 3.2 GHz,
+       0.272 to 0.29 V at ff_hot and 0.314 to 0.33 V at ss_cold, inside the 0.27 to 0.33 V window.
    * - DR-5
      - The IF VGA input pair kept a full supply while VCC ramped from 0 V.
      - Serious
      - VCCL and IREFL follow VCC and IREF in every bench.
-     - ``benches/ramp.sp``; ``vce_ramp``.
+     - ``benches/ramp.sp``; ``vce_ramp`` (the IF VGA input pair's devices are in its list).
    * - DR-6
      - A fault patched into the divider's SPICE stops acting once its layout is simulated.
      - Serious
@@ -63,33 +64,37 @@ First review
      - Serious
      - 3.5 mV sigma per mixer: each tail is ten separate 120 um2 units (m would share one draw),
        1.3 kohm degeneration, quad devices as separate instances.
-     - ``phasor`` prints ``offset_i_mv`` and ``offset_q_mv``; ``leakage_mismatch`` over 30 samples.
+     - ``phasor`` prints ``offset_i_mv`` and ``offset_q_mv`` (sigma 2.07 and 1.80 mV over 30
+       samples at tt); ``leakage_mismatch`` worst of 30 samples 46.1 dBc.
    * - DR-8
      - Long-gate tails on one bias line gave a 125 ns time constant, so the divider swing lagged
        the ramp.
      - Serious
      - VBND feeds the LO tails alone from an open-loop copy of the reference core (about 6 ns),
        VBNM the mixers.
-     - ``startup`` at every corner.
+     - ``startup`` at every corner: 0 ns at tt, ss_cold and ff_hot.
    * - DR-9
      - The ramp bench costs about 8 phasor runs and can stall at -40 C.
      - Serious
      - Gear integration and reltol=1e-4 for every bench, ``minutes`` set on the ramp bench, and the
        ramp run at ss_cold first.
-     - ``ramp`` at ss_cold; its run time is in the README.
+     - ``ramp`` at ss_cold ran without a stall in about 28 minutes on one thread; ``minutes`` is
+       50 and the ramp bench is listed first so that its runs start first.
    * - DR-10
      - The baseband pair's headroom was taken at the LO peak, where the quad emitters are
        highest.
      - Minor
      - VQB = VCC - 0.35 V, and the phasor bench prints the pair's least Vds - Vdsat over the LO
        cycle.
-     - ``phasor`` prints ``pair_headroom_1v0_v``, ``pair_headroom_1v3_v`` and the tails' least Vds
-       (``tail_vds_*_v``).
+     - ``phasor`` prints ``pair_headroom_1v0_v`` and ``pair_headroom_1v3_v`` (0.37 and 0.24 V at
+       ss_cold) and the tails' least Vds (0.19 and 0.11 V at ss_cold). At 1.3 V a tail sits below
+       its Vdsat for part of the cycle, which bears on the stretch linearity row.
    * - DR-11
      - The 1 pF coupling into the quad bases left less LO than budgeted.
      - Minor
      - The budget is set at the quad bases: at least 0.23 V peak differential and 10 V/ns.
-     - ``phasor`` prints ``lo_amp_*_v`` and ``lo_slew_*_vns``.
+     - ``phasor`` prints ``lo_amp_*_v`` and ``lo_slew_*_vns``: at least 0.34 V and 11.9 V/ns at
+       every corner.
    * - DR-12
      - Counting any crossing let an inverted Q LO read 0 degrees, and loose T and f allowed a
        factor of 4 in the output.
@@ -132,7 +137,8 @@ Second review
      - Serious
      - The hold pair is degenerated (150 ohm per emitter), never shrunk, and the sample-to-hold
        transconductance ratio is held at 2.0 or more at every corner.
-     - Row ``latch_asymmetry`` of ``signoff/islquad.toml`` (bench ``latch``).
+     - Row ``latch_asymmetry`` of ``signoff/islquad.toml`` (bench ``latch``): 2.65 at tt, 2.87 at
+       ss_cold, 2.45 at ff_hot.
 
 Found in simulation
 -------------------

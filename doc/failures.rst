@@ -36,7 +36,9 @@ Division counted past the end of the run
 
 At 1.0 and 2.4 GHz the ``divider`` measurement stopped with no figure, because the last divider
 edge of the run came after the last LO edge, outside the counted LO periods. Only divider edges
-inside the LO's edges are now counted.
+inside the LO's edges are now counted. The ``ramp`` measurement had the same fault and gave no
+start-up figure at tt and ss_cold in the first whole sign-off run; it was mended the same way, and
+a test of each now ends the run just after a divider edge.
 
 No current source from VCC in the bias
 --------------------------------------

@@ -23,14 +23,17 @@ def settle(time, lo, outputs, ramp_end, periods=PERIODS):
     The settled window is the last given number of divider periods. Each must hold exactly four LO periods
     and every output must swing at least FLOOR_V there, or there is no figure.
     """
-    edges = signal.rising(time, outputs[0] - outputs[1], 0.0)
+    lo_edges = signal.rising(time, lo, 0.0)
+    if len(lo_edges) < 2:
+        raise bench.MeasureError("the LO does not run")
+    edges = signal.rising(time, outputs[0] - outputs[1], 0.0, lo_edges[0], lo_edges[-1])
     if len(edges) < periods + 1:
         raise bench.MeasureError(f"{max(len(edges) - 1, 0)} divider periods in the run, {periods} needed to call it settled")
     window = edges[-(periods + 1):]
     if window[0] < ramp_end:
         raise bench.MeasureError("the settled window starts before the end of the ramp")
     try:
-        counts = np.diff(signal.cycles(signal.rising(time, lo, 0.0), window))
+        counts = np.diff(signal.cycles(lo_edges, window))
     except signal.SignalError as error:
         raise bench.MeasureError(str(error)) from None
     if np.any(np.abs(counts - LO_PER_PERIOD) > 0.1):

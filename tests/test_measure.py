@@ -265,8 +265,9 @@ def test_headroom_picks_the_least_in_either_order():
 
 
 def test_ratio_ignores_divider_edges_after_the_last_lo_edge():
-    time, lo, output = divided(4, stop=80.2e-9)
-    lo[time > 79.9e-9] = -0.3
+    time, lo, output = divided(4, stop=80e-9)
+    last = signal.rising(time, output)[-1]
+    lo[time > last - 0.1e-9] = -0.3
     assert divider.ratio(time, lo, output) == pytest.approx(4.0)
 
 
@@ -278,3 +279,11 @@ def test_unknown_subcircuit_fails():
 def test_includes_are_listed():
     assert netlist.includes('* deck\n.include cells/islquad.spice\n.INCLUDE "build/a.inc"\n.lib x y\n') == [
         "cells/islquad.spice", "build/a.inc"]
+
+
+def test_settle_ignores_divider_edges_after_the_last_lo_edge():
+    time, lo, outputs = started(100e-9, 5e-9, stop=145e-9)
+    last = signal.rising(time, outputs[0] - outputs[1])[-1]
+    lo[time > last - 0.1e-9] = -0.3
+    seconds, _ = ramp.settle(time, lo, outputs, 100e-9)
+    assert 2.5e-9 < seconds < 5.5e-9

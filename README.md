@@ -22,7 +22,43 @@ emitter degeneration, so the hold-to-sample handover is fast while both phases s
 
 ## Results at the typical corner
 
-RESULTS
+Every figure below is from the schematic (no layout is extracted yet), made by one whole run of
+`signoff run signoff/islquad.toml` as CI runs it; the mismatch figures are over its 30 fixed-seed
+samples at tt. The corners are tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, wcs passives and
+HBTs) and ff_hot (ff, 3.3 V, 85 C, bcs).
+
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Output from 1.0 V differential DC on I (mV peak differential) | at least 50 | 190.1 | 163.8 | 206.2 | `phasor` |
+| Image suppression (dBc) | at least 35 | 108.3 | 101.0 | 103.9 | `phasor` |
+| Image suppression, worst of 30 samples (dBc) | at least 35 | 47.1 | | | `phasor` |
+| Carrier leakage before trim, worst of 30 samples (dBc) | at least 35 | 46.1 | | | `phasor` |
+| Quadrature error (degrees) | at most 0.7 | 0.0001 | 0.0002 | 0.0001 | `phasor` |
+| Quadrature error sigma over 30 samples (degrees) | at most 0.3 | 0.094 | | | `phasor` |
+| Supply current, LO running (mA) | at most 20 | 13.78 | 13.48 | 14.01 | `phasor` |
+| Division, 0.5 to 3.2 GHz input | 3.99 to 4.01 | 4.000 | 4.000 | 4.000 | `divider` |
+| Division at 6 GHz input (stretch) | 3.99 to 4.01 | 4.000 | | | `divider` |
+| Divider settling after a 1 us supply ramp (ns) | at most 10 | 0 | 0 | 0 | `ramp` |
+| Largest npn13G2 collector to emitter voltage (V) | at most 1.5 | 1.22 | 1.31 | 1.13 | every bench |
+| Sample over hold transconductance of the latch | at least 2 | 2.65 | 2.87 | 2.45 | `latch` |
+
+The supply ramp at ss_cold takes about 28 minutes on one thread. The divider is already at 90%
+of its settled swing when the ramp ends, because every tail follows the reference current up.
+The ramp figures were read from that run's raw files after its post-processing was mended (see
+`doc/failures.rst`); the next CI run prints them itself.
+
+Other figures of the same run, at tt unless named:
+
+| Figure | Value |
+|---|---|
+| Output at 1.3 V differential DC on I | 249.7 mV (224.2 mV at ss_cold) |
+| LO at the quad bases, peak differential, and its edge at the crossing | 0.35 V, 12.7 V/ns (ss_cold 0.36 V, 11.9 V/ns) |
+| Latch swing per side, both phases, 0.5 to 3.2 GHz | 0.296 to 0.309 V (ss_cold 0.314 to 0.33 V, ff_hot 0.272 to 0.29 V) |
+| Baseband pair's least Vds - Vdsat over the LO cycle, 1.0 V and 1.3 V | 0.66 V and 0.53 V (ss_cold 0.37 V and 0.24 V) |
+| Mixer tails' least Vds, 1.0 V and 1.3 V | 0.26 V and 0.18 V (ss_cold 0.19 V and 0.11 V) |
+| Input-referred offset sigma over 30 samples, I and Q mixers | 2.07 mV and 1.80 mV |
+| Q over I gain sigma over 30 samples | 0.038 dB |
+| S2D unused-base lag at the end of the supply ramp | -3.0 mV (ss_cold -3.0 mV) |
 
 ## Using it
 
@@ -89,4 +125,5 @@ its bench, the planted faults and the datasheet. The baseband offset-trim DAC wi
 carrier-leakage search is a later extension.
 
 CI (`.ci/run`) installs its Python packages, builds the bench files, runs the tests, runs
-`signoff run signoff/islquad.toml` whole and prints `signoff/pending`. CITIME
+`signoff run signoff/islquad.toml` whole and prints `signoff/pending`. A whole CI run takes about 40 minutes on
+8 cores, most of it the three supply-ramp runs of about 29 minutes each.
