@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of islquad was reviewed against the specification before design, and again later. Each
+The plan of islquad was read against the specification before design, and again later. Each
 finding below names its failing case, its severity, the fix (or why there is none) and the test or
 run that covers it, with that cover's state in this revision. Runs are named as the signoff bench
 and corner that make them; every figure here is from the schematic.
@@ -143,8 +143,8 @@ Second review
 Found in simulation
 -------------------
 
-The first whole-circuit runs changed the architecture in one place, and the change was reviewed
-the same way.
+The first whole-circuit runs changed the architecture in one place. The change is entered here
+with its failing case; it has not yet been read by a review of its own.
 
 .. list-table::
    :header-rows: 1

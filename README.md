@@ -1,11 +1,12 @@
 # islquad
 
 islquad is a 380 MHz I/Q modulator for the transmit path of a W-CDMA handset radio in IHP SG13G2.
-A 1.52 GHz LO at 0 dBm is made differential by one npn13G2 pair and divided by four into
-quadrature by a Johnson counter of asymmetric CML latches. Emitter followers carry the two 380 MHz
-phases to two Gilbert cells, whose degenerated sg13_hv nFET pairs take balanced I and Q at 1.5 V
-common mode. Both cells share one pair of rsil loads, so their collector currents sum into one
-differential IF output. A mirror bias tree fed by a 100 uA reference current sets every tail.
+A 1.52 GHz LO at 0 dBm is made differential by one npn13G2 pair, squared by a limiting stage
+and divided by four into quadrature by a Johnson counter of asymmetric CML latches. Emitter
+followers carry the two 380 MHz phases to two Gilbert cells, whose degenerated sg13_hv nFET
+pairs take balanced I and Q at 1.5 V common mode. Both cells share one pair of rsil loads, so
+their collector currents sum into one differential IF output. A mirror bias tree fed by a 100 uA
+reference current sets every tail.
 
 Each latch steers one tail between a strong sample pair and a hold pair that is weakened by
 emitter degeneration, so the hold-to-sample handover is fast while both phases swing alike.
@@ -42,10 +43,9 @@ HBTs) and ff_hot (ff, 3.3 V, 85 C, bcs).
 | Largest npn13G2 collector to emitter voltage (V) | at most 1.5 | 1.22 | 1.31 | 1.13 | every bench |
 | Sample over hold transconductance of the latch | at least 2 | 2.65 | 2.87 | 2.45 | `latch` |
 
-The supply ramp at ss_cold takes about 28 minutes on one thread. The divider is already at 90%
-of its settled swing when the ramp ends, because every tail follows the reference current up.
-The ramp figures were read from that run's raw files after its post-processing was mended (see
-`doc/failures.rst`); the next CI run prints them itself.
+The supply ramp takes about 28 minutes a corner on one thread, and did not stall at ss_cold. The
+divider is already at 90% of its settled swing when the ramp ends, because every tail follows the
+reference current up.
 
 Other figures of the same run, at tt unless named:
 
