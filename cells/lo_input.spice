@@ -25,7 +25,7 @@ xcwcn coln GND cparasitic c=10f
 xmtail emit VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=10 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; 1.0 mA
 
 * Limiting stage
-* Square the clock before it reaches the latches. A 0.5 GHz sine gave 2.5 V/ns at the clock pairs,
+* Square the clock before it reaches the latches. A 0.5 GHz sine gave 2.0 V/ns at the clock pairs,
 * slow enough for master and slave to be open together, and at ff_hot a slave raced through.
 xqlp limp coln lemit GND npn13G2 Nx=1 ; 1 mA peak, as the input pair
 xqln limn colp lemit GND npn13G2 Nx=1 ; matched to xqlp

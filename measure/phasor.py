@@ -9,7 +9,6 @@ from . import bench, signal
 
 WINDOWS = ("zero", "plus_i", "minus_i", "plus_q", "minus_q")
 DRIVE_V = 1.0
-PEAK_V = 1.3
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 

@@ -40,7 +40,7 @@ HBTs) and ff_hot (ff, 3.3 V, 85 C, bcs).
 | Division, 0.5 to 3.2 GHz input | 3.99 to 4.01 | 4.000 | 4.000 | 4.000 | `divider` |
 | Division at 6 GHz input (stretch) | 3.99 to 4.01 | 4.000 | | | `divider` |
 | Divider settling after a 1 us supply ramp (ns) | at most 10 | 0 | 0 | 0 | `ramp` |
-| Largest npn13G2 collector to emitter voltage (V) | at most 1.5 | 1.22 | 1.31 | 1.13 | every bench |
+| Largest npn13G2 collector to emitter voltage (V) | at most 1.5 | 1.22 | 1.31 | 1.13 | `phasor`, `divider`, `ramp` |
 | Sample over hold transconductance of the latch | at least 2 | 2.65 | 2.87 | 2.45 | `latch` |
 
 The supply ramp takes about 28 minutes a corner on one thread, and did not stall at ss_cold. The
@@ -99,11 +99,13 @@ which is what `.ci/run` does after the build and the tests.
 
 ## Benches and figures
 
-Every bench simulates the whole top with a copy of the IF VGA input pair as load. The LO comes
-from a 50 ohm source and each baseband pin through 100 ohm. A seeded noise current at one latch
-output starts the counter, and every measurement fails when ngspice fell back to a transient
-operating point. Every bench prints `vce_max_v`, the largest collector to emitter voltage of any
-npn13G2 of the netlist that the run simulated.
+The `phasor`, `divider` and `ramp` benches simulate the whole top with a copy of the IF VGA
+input pair as load. The LO comes from a 50 ohm source and each baseband pin through 100 ohm. A
+seeded noise current at one latch output starts the counter, and each of their measurements fails
+when ngspice fell back to a transient operating point. Each prints `vce_max_v`, the largest
+collector to emitter voltage of any npn13G2 of the netlist that the run simulated. The `latch`
+bench is a DC sweep of the divider's two latch pairs alone, each on a real tail from the bias
+block.
 
 | Bench | Stimulus | Figures |
 |---|---|---|
