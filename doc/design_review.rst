@@ -79,7 +79,7 @@ First review
      - Gear integration and reltol=1e-4 for every bench, ``minutes`` set on the ramp bench, and the
        ramp run at ss_cold first.
      - ``ramp`` at ss_cold ran without a stall in about 28 minutes on one thread; ``minutes`` is
-       50. A whole CI run takes about 40 minutes on 8 cores, against an aim of 30.
+       50. A whole CI run takes 40 to 44 minutes on 8 cores, against an aim of 30.
    * - DR-10
      - The baseband pair's headroom was taken at the LO peak, where the quad emitters are
        highest.

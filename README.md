@@ -127,5 +127,5 @@ its bench, the planted faults and the datasheet. The baseband offset-trim DAC wi
 carrier-leakage search is a later extension.
 
 CI (`.ci/run`) installs its Python packages, builds the bench files, runs the tests, runs
-`signoff run signoff/islquad.toml` whole and prints `signoff/pending`. A whole CI run takes about 40 minutes on
+`signoff run signoff/islquad.toml` whole and prints `signoff/pending`. A whole CI run takes 40 to 44 minutes on
 8 cores, most of it the three supply-ramp runs of about 29 minutes each.
