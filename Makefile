@@ -20,7 +20,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 sim: all
-	signoff sim $(CONFIG) phasor --corner $(CORNER)
+	signoff sim $(CONFIG) phasor --corner $(CORNER) --samples 0
 
 signoff: all
 	signoff run $(CONFIG)

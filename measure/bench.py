@@ -13,8 +13,29 @@ class MeasureError(Exception):
     pass
 
 
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
 # ngspice's words when the operating point failed and a transient one stood in
 FALLBACK = re.compile(r"transient op|gmin stepping failed.*\n(?:.*\n)*?.*source stepping failed", re.I)
+
+
+def number(word):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", word.strip().lower())
+    if not match:
+        raise MeasureError(f"{word!r} is not a SPICE number")
+    return float(match[1]) * UNITS.get(match[2] or "", 1.0)
+
+
+def parameters(deck, names):
+    """Plain numeric .param values of the deck."""
+    found = {}
+    for name, value in re.findall(r"(?im)^\.param\s+(\w+)\s*=\s*(\S+)", deck):
+        found[name.lower()] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"the deck sets no .param {', '.join(missing)}")
+    return {name: number(found[name]) for name in names}
 
 
 def folder(arguments):

@@ -1,6 +1,5 @@
 """Image, leakage, quadrature and current of the phasor bench."""
 
-import re
 import sys
 
 import numpy as np
@@ -9,25 +8,6 @@ from . import bench, signal
 
 WINDOWS = ("zero", "plus_i", "minus_i", "plus_q", "minus_q")
 DRIVE_V = 1.0
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def number(word):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", word.strip().lower())
-    if not match:
-        raise bench.MeasureError(f"{word!r} is not a SPICE number")
-    return float(match[1]) * UNITS.get(match[2] or "", 1.0)
-
-
-def parameters(deck, names):
-    """Plain numeric .param values of the deck."""
-    found = {}
-    for name, value in re.findall(r"(?im)^\.param\s+(\w+)\s*=\s*(\S+)", deck):
-        found[name.lower()] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise bench.MeasureError(f"the deck sets no .param {', '.join(missing)}")
-    return {name: number(found[name]) for name in names}
 
 
 def image_dbc(p_i, p_q):
@@ -111,7 +91,7 @@ SATURATION = ("v(@n.xdut.xmi.xm1.nsg13_hv_nmos[vdss])", "v(@n.xdut.xmi.xm2.nsg13
 def measure(place):
     bench.check_operating_point(place)
     texts = bench.netlist_texts(place)
-    found = parameters(texts[-1], ["window_first", "window_step", "window_settle"])
+    found = bench.parameters(texts[-1], ["window_first", "window_step", "window_settle"])
     starts = [found["window_first"] + index * found["window_step"] + found["window_settle"] for index in range(len(WINDOWS))]
     data = bench.vectors(place, "phasor.raw")
     time = bench.vector(data, "time")

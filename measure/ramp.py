@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from . import bench, phasor, signal
+from . import bench, signal
 
 PERIODS = 8
 LO_PER_PERIOD = 4
@@ -57,7 +57,7 @@ def settle(time, lo, outputs, ramp_end, periods=PERIODS):
 def measure(place):
     bench.check_operating_point(place)
     texts = bench.netlist_texts(place)
-    ramp_end = phasor.parameters(texts[-1], ["ramp_time"])["ramp_time"]
+    ramp_end = bench.parameters(texts[-1], ["ramp_time"])["ramp_time"]
     data = bench.vectors(place, "ramp.raw")
     time = bench.vector(data, "time")
     outputs = [bench.vector(data, name) for name in OUTPUTS]

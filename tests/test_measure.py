@@ -93,11 +93,11 @@ def test_window_outside_run_fails():
 
 def test_missing_parameter_fails():
     with pytest.raises(bench.MeasureError):
-        phasor.parameters(".param window_first=20n\n", ["window_first", "window_step"])
-    assert phasor.parameters(".param window_first=20n\n.param window_step=1.5u\n", ["window_first", "window_step"]) == {
+        bench.parameters(".param window_first=20n\n", ["window_first", "window_step"])
+    assert bench.parameters(".param window_first=20n\n.param window_step=1.5u\n", ["window_first", "window_step"]) == {
         "window_first": pytest.approx(20e-9), "window_step": pytest.approx(1.5e-6)}
     with pytest.raises(bench.MeasureError):
-        phasor.parameters(".param window_first={2*x}\n", ["window_first"])
+        bench.parameters(".param window_first={2*x}\n", ["window_first"])
 
 
 # Divider bench
