@@ -1,9 +1,9 @@
 * islquad phasor bench
 
 * windows: zero, +I, -I, +Q, -Q and the +I peak, each settling then integrating four IF periods
-.param window_first=20n
-.param window_step=18.6n
-.param window_settle=7.9n
+.param window_first=12n
+.param window_step=15.7n
+.param window_settle=5n
 .param edge=200p
 .param common=1.5
 .param half=0.5
@@ -50,15 +50,15 @@ xdut vcc 0 lo bbip bbin bbqp bbqn ifp ifn iref islquad
 xload ifp ifn irefl vccl 0 ifvga_input
 
 * start-up noise at one latch output
-.include benches/kick.inc
+.include build/benches/kick.inc
 
 .include build/benches/phasor.save.inc
-.save v(ifp) v(ifn) i(vcc) v(lo)
+.save v(ifp) v(ifn) i(vcc) v(lo) v(iref)
 .save v(xdut.xmi.qbp) v(xdut.xmi.qbn) v(xdut.xmq.qbp) v(xdut.xmq.qbn)
 .save v(xdut.xmi.dp) v(xdut.xmi.dn) v(xdut.xmi.sp) v(xdut.xmi.sn)
 .save @n.xdut.xmi.xm1.nsg13_hv_nmos[vdss] @n.xdut.xmi.xm2.nsg13_hv_nmos[vdss]
 
-.tran 2p 133n 0 4p
+.tran 2p 107n 0 4p
 
 .control
 run

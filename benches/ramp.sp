@@ -5,8 +5,16 @@
 * supplies and references rise together in 1 us
 vcc vcc 0 pwl(0 0 {ramp_time} {vdd})
 vccl vccl 0 pwl(0 0 {ramp_time} {vdd})
-iref 0 iref pwl(0 0 {ramp_time} 100u)
-irefl 0 irefl pwl(0 0 {ramp_time} 100u)
+iref_in iref_gate 0 pwl(0 0 {ramp_time} 100u)
+irefl_in irefl_gate 0 pwl(0 0 {ramp_time} 100u)
+
+* reference mirrors
+* Push each reference through an hv PMOS mirror from its supply, so the pin's compliance follows the
+* ramp as a supply-fed reference's does. 40/1 keeps Vdsat near 0.25 V at ss_cold.
+xmirin iref_gate iref_gate vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.5u ps=62.1u
+xmirout iref iref_gate vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.5u ps=62.1u
+xmirinl irefl_gate irefl_gate vccl vccl sg13_hv_pmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.5u ps=62.1u
+xmiroutl irefl irefl_gate vccl vccl sg13_hv_pmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.5u ps=62.1u
 
 * LO at 0 dBm from 50 ohm
 vlo lo_source 0 sin(0 0.632 1.52g)
@@ -25,11 +33,12 @@ xdut vcc 0 lo bbip bbin bbqp bbqn ifp ifn iref islquad
 xload ifp ifn irefl vccl 0 ifvga_input
 
 * start-up noise at one latch output
-.include benches/kick.inc
+.include build/benches/kick.inc
 
 .include build/benches/ramp.save.inc
 .save v(lo) v(xdut.loip) v(xdut.loin) v(xdut.loqp) v(xdut.loqn)
 .save v(xdut.xlo.basep) v(xdut.xlo.basen)
+.save v(iref) v(xdut.vbnd) v(xdut.vbnm) v(xdut.vqb) v(xdut.vblo)
 
 .tran 2p {ramp_time+40n} 0 10p
 

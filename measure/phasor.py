@@ -83,6 +83,7 @@ OUTPUT = ("v(ifp)", "v(ifn)")
 LO_I = ("v(xdut.xmi.qbp)", "v(xdut.xmi.qbn)")
 LO_Q = ("v(xdut.xmq.qbp)", "v(xdut.xmq.qbn)")
 SUPPLY = "i(vcc)"
+REFERENCE = "v(iref)"
 DRAINS = ("v(xdut.xmi.dp)", "v(xdut.xmi.dn)")
 SOURCES = ("v(xdut.xmi.sp)", "v(xdut.xmi.sn)")
 SATURATION = ("v(@n.xdut.xmi.xm1.nsg13_hv_nmos[vdss])", "v(@n.xdut.xmi.xm2.nsg13_hv_nmos[vdss])")
@@ -104,6 +105,13 @@ def measure(place):
         raise bench.MeasureError(str(error)) from None
     take = lambda names: [bench.vector(data, name) for name in names]
     result |= headroom(time, take(DRAINS), take(SOURCES), take(SATURATION), [starts[1], peak])
+
+    # Print the reference pin's level in the zero window
+    try:
+        result["iref_v"] = signal.mean_over(time, bench.vector(data, REFERENCE), starts[0], starts[0] + 4 / signal.F_IF)
+    except signal.SignalError as error:
+        raise bench.MeasureError(str(error)) from None
+
     worst, where, count = bench.vce_max(data, texts)
     result["vce_max_v"] = worst
     return result, [f"largest collector-emitter voltage at {where}, of {count} npn13G2"]

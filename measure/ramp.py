@@ -10,11 +10,26 @@ PERIODS = 8
 LO_PER_PERIOD = 4
 FLOOR_V = 0.2
 SHARE = 0.9
+LAG_SPAN = 2e-9
 
 # Nodes of the bench
 LO = "v(lo)"
 OUTPUTS = ("v(xdut.loip)", "v(xdut.loin)", "v(xdut.loqp)", "v(xdut.loqn)")
 S2D_BASES = ("v(xdut.xlo.basep)", "v(xdut.xlo.basen)")
+BIAS_LINES = {"vbnd": "v(xdut.vbnd)", "vbnm": "v(xdut.vbnm)", "vqb": "v(xdut.vqb)", "vblo": "v(xdut.vblo)", "iref": "v(iref)"}
+
+
+def divider_edges(time, lo, outputs):
+    """Rising edges of the LO, and of the first differential output between the LO's first and last edge."""
+    lo_edges = signal.rising(time, lo, 0.0)
+    if len(lo_edges) < 2:
+        raise bench.MeasureError("the LO does not run")
+    return lo_edges, signal.rising(time, outputs[0] - outputs[1], 0.0, lo_edges[0], lo_edges[-1])
+
+
+def lag(time, value, ramp_end, window, span=LAG_SPAN):
+    """Mean over the last span of the ramp less the mean over the settled window (first and last edge)."""
+    return signal.mean_over(time, value, ramp_end - span, ramp_end) - signal.mean_over(time, value, window[0], window[-1])
 
 
 def settle(time, lo, outputs, ramp_end, periods=PERIODS):
@@ -23,10 +38,7 @@ def settle(time, lo, outputs, ramp_end, periods=PERIODS):
     The settled window is the last given number of divider periods. Each must hold exactly four LO periods
     and every output must swing at least FLOOR_V there, or there is no figure.
     """
-    lo_edges = signal.rising(time, lo, 0.0)
-    if len(lo_edges) < 2:
-        raise bench.MeasureError("the LO does not run")
-    edges = signal.rising(time, outputs[0] - outputs[1], 0.0, lo_edges[0], lo_edges[-1])
+    lo_edges, edges = divider_edges(time, lo, outputs)
     if len(edges) < periods + 1:
         raise bench.MeasureError(f"{max(len(edges) - 1, 0)} divider periods in the run, {periods} needed to call it settled")
     window = edges[-(periods + 1):]
@@ -61,13 +73,17 @@ def measure(place):
     data = bench.vectors(place, "ramp.raw")
     time = bench.vector(data, "time")
     outputs = [bench.vector(data, name) for name in OUTPUTS]
+    lo = bench.vector(data, LO)
+    lines = {name: bench.vector(data, vector) for name, vector in BIAS_LINES.items()}
     try:
-        seconds, settled = settle(time, bench.vector(data, LO), outputs, ramp_end)
-        lag = signal.mean_over(time, bench.vector(data, S2D_BASES[0]) - bench.vector(data, S2D_BASES[1]), ramp_end - 2e-9, ramp_end)
+        seconds, settled = settle(time, lo, outputs, ramp_end)
+        s2d_lag = signal.mean_over(time, bench.vector(data, S2D_BASES[0]) - bench.vector(data, S2D_BASES[1]), ramp_end - LAG_SPAN, ramp_end)
+        window = divider_edges(time, lo, outputs)[1][-(PERIODS + 1):]
+        lags = {f"{name}_lag_mv": 1000 * lag(time, value, ramp_end, window) for name, value in lines.items()}
     except signal.SignalError as error:
         raise bench.MeasureError(str(error)) from None
     worst, where, count = bench.vce_max(data, texts)
-    result = {"settle_ns": seconds * 1e9, "swing_settled_min_v": min(settled), "s2d_lag_mv": 1000 * lag, "vce_max_v": worst}
+    result = {"settle_ns": seconds * 1e9, "swing_settled_min_v": min(settled), "s2d_lag_mv": 1000 * s2d_lag, "vce_max_v": worst} | lags
     return result, [f"largest collector-emitter voltage at {where}, of {count} npn13G2"]
 
 

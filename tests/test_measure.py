@@ -179,6 +179,32 @@ def test_small_swing_gives_no_settle_figure():
         ramp.settle(time, lo, outputs, 100e-9)
 
 
+def settled_window(time, lo, outputs):
+    return ramp.divider_edges(time, lo, outputs)[1][-(ramp.PERIODS + 1):]
+
+
+def test_bias_lag_known_in_both_directions():
+    time, lo, outputs = started(100e-9, 5e-9)
+    window = settled_window(time, lo, outputs)
+    assert window[0] > 110e-9
+    below = np.where(time < 100e-9, 0.95, 1.0)
+    assert 1000 * ramp.lag(time, below, 100e-9, window) == pytest.approx(-50.0, abs=0.1)
+    assert 1000 * ramp.lag(time, 2.0 - below, 100e-9, window) == pytest.approx(50.0, abs=0.1)
+
+
+def test_bias_lag_of_an_exponential_tail():
+    time, lo, outputs = started(100e-9, 5e-9)
+    line = 1.0 - 0.04 * np.exp(-(time - 100e-9) / 2e-9)
+    wanted = -0.04 * (math.e - 1)
+    assert ramp.lag(time, line, 100e-9, settled_window(time, lo, outputs)) == pytest.approx(wanted, rel=0.01)
+
+
+def test_bias_lag_outside_the_run_fails():
+    time, lo, outputs = started(100e-9, 5e-9)
+    with pytest.raises(signal.SignalError):
+        ramp.lag(time, np.ones_like(time), 1e-9, settled_window(time, lo, outputs))
+
+
 # Netlists and raw files
 
 CELLS = """* test cells

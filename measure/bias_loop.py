@@ -1,0 +1,170 @@
+"""Loop gain, step response and tail currents of the bias reference loop."""
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from . import bench, loop, netlist
+
+CIRCUIT = "benches/bias_loop.inc"
+SWEEP = "dec 100 1k 10g"
+STOP = 400e-9
+OFFSET_LIMIT_V = 0.01
+
+FOLLOWER = "xmhelp"
+REFERENCE = "iref"
+FOLLOWER_GATE = "follower_gate"
+RAILS = {"0", "gnd", "vcc"}
+
+# ngspice's words for a run whose results are worthless
+FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|"
+                    r"unable to open|no such vector|undefined parameter|too (few|many) parameters", re.I | re.M)
+
+
+def subcircuit(text, name):
+    """Ports and instance lines of one subcircuit, as ngspice reads them."""
+    body, ports = None, None
+    for line in netlist.logical_lines(text):
+        words = line.split()
+        if words[0] == ".subckt" and words[1] == name:
+            ports, body = words[2:], []
+        elif words[0] == ".ends" and body is not None:
+            return ports, body
+        elif body is not None:
+            body.append(words)
+    raise bench.MeasureError(f"the netlist holds no complete subcircuit {name}")
+
+
+def open_copy(text, cell="bias", opened="bias_open"):
+    """The cell with its follower's gate taken off the reference node onto a new last port.
+
+    A replica of the follower, with a copy of every device that loads its source alone, keeps the
+    follower's gate on the reference node, so that the reference node keeps its load. The reference
+    device's gate, which also hangs on the follower's source, is left off the replica.
+    """
+    ports, body = subcircuit(text, cell)
+    followers = [words for words in body if words[0] == FOLLOWER]
+    if len(followers) != 1:
+        raise bench.MeasureError(f"{cell} holds {len(followers)} instances {FOLLOWER}, one expected")
+    follower = followers[0]
+    if len(follower) < 6 or follower[2] != REFERENCE:
+        raise bench.MeasureError(f"{FOLLOWER} does not have its gate on {REFERENCE}")
+    source = follower[3]
+    replica = f"{source}_replica"
+    lines = [f".subckt {opened} {' '.join(ports)} {FOLLOWER_GATE}"]
+    copies = []
+    for words in body:
+        if words is follower:
+            lines.append(" ".join([words[0], words[1], FOLLOWER_GATE, *words[3:]]))
+            copies.append(" ".join([f"{words[0]}_replica", words[1], words[2], replica, *words[4:]]))
+            continue
+        lines.append(" ".join(words))
+        nodes = [word for word in words[1:] if "=" not in word][:-1]
+        if source in nodes and set(nodes) <= RAILS | {source}:
+            copies.append(" ".join([f"{words[0]}_replica", *(replica if node == source else node for node in nodes), *words[len(nodes) + 1:]]))
+    if len(copies) < 2:
+        raise bench.MeasureError(f"nothing but the follower loads {source}, so the replica would have no load")
+    return "\n".join(lines + copies + [f".ends {opened}"]) + "\n"
+
+
+def simulate(place, name, body):
+    """Run one deck in the run folder; fail on any ngspice error."""
+    deck = os.path.join(place, f"{name}.sp")
+    log = os.path.join(place, f"{name}.log")
+    with open(deck, "w") as file:
+        file.write(body)
+    with open(log, "w") as file:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=place, stdout=file, stderr=subprocess.STDOUT)
+    with open(log, errors="replace") as file:
+        text = file.read()
+    if done.returncode != 0:
+        raise bench.MeasureError(f"ngspice stopped with code {done.returncode} on {name}.sp")
+    found = FAILED.search(text)
+    if found:
+        raise bench.MeasureError(f"ngspice on {name}.sp: {found.group(0).strip()}")
+    if bench.FALLBACK.search(text):
+        raise bench.MeasureError(f"the operating point of {name}.sp did not converge")
+
+
+def deck(title, header, includes, lines, control):
+    body = [f"* {title}", f".include {header}", *(f".include {path}" for path in includes), *lines,
+            ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
+def operating_point(path):
+    names, table = loop.read_table(path)
+    if len(table) != 1:
+        raise bench.MeasureError(f"{path}: {len(table)} rows, one expected")
+    return dict(zip(names, table[0]))
+
+
+def measure(place, header, cells):
+    circuit = os.path.abspath(CIRCUIT)
+    with open(circuit) as file:
+        step_at = bench.parameters(file.read(), ["step_at"])["step_at"]
+    with open(cells) as file:
+        text = file.read()
+    opened = os.path.join(place, "bias_open.spice")
+    with open(opened, "w") as file:
+        file.write(open_copy(text))
+
+    # Close the loop: operating point, tail currents, reference step
+    print("# bias_loop: closed loop, operating point and reference step", flush=True)
+    simulate(place, "closed", deck("Bias loop closed", header, [cells, circuit],
+                                   [f"xbias {REFERENCE} vbnd vbnm vqb vblo vcc 0 bias"],
+                                   ["op", "wrdata closed_op.txt v(iref) v(vbnd) v(vbnm) i(vlotail) i(vmixtail)",
+                                    f"tran 10p {STOP:g} 0 20p", "wrdata step.txt v(xbias.core)"]))
+    closed = operating_point(os.path.join(place, "closed_op.txt"))
+
+    # Break the loop at the follower's gate, driven at the closed loop's own level
+    print("# bias_loop: loop broken at the follower's gate, ac sweep", flush=True)
+    simulate(place, "open", deck("Bias loop broken at the follower gate", header, [cells, opened, circuit],
+                                 [f"xbias {REFERENCE} vbnd vbnm vqb vblo vcc 0 {FOLLOWER_GATE} bias_open",
+                                  f"vtest {FOLLOWER_GATE} 0 dc {closed['v(iref)']:.10e} ac 1"],
+                                 ["op", "wrdata open_op.txt v(iref)", f"ac {SWEEP}",
+                                  f"let loop_gain = -v({REFERENCE})/v({FOLLOWER_GATE})", "wrdata loop.txt loop_gain"]))
+    offset = operating_point(os.path.join(place, "open_op.txt"))["v(iref)"] - closed["v(iref)"]
+    if abs(offset) > OFFSET_LIMIT_V:
+        raise bench.MeasureError(f"the broken loop sits {1000 * offset:.1f} mV off the closed loop's reference level")
+
+    frequency, gain = loop.read_loop(os.path.join(place, "loop.txt"))
+    phase_margin, crossover = loop.margin(frequency, gain)
+    time, core = loop.read_step(os.path.join(place, "step.txt"), "v(xbias.core)")
+    figures = {
+        "phase_margin_deg": phase_margin,
+        "crossover_mhz": crossover / 1e6,
+        "loop_gain_db": 20 * np.log10(abs(gain[0])),
+        "step_overshoot_pct": loop.overshoot(time, core, step_at),
+        "lo_tail_ma": -1000 * closed["i(vlotail)"],
+        "mixer_tail_ua": -1e6 * closed["i(vmixtail)"],
+        "iref_v": closed["v(iref)"],
+        "vbnd_v": closed["v(vbnd)"],
+        "vbnm_v": closed["v(vbnm)"],
+    }
+    return figures, [f"broken loop {1e6 * offset:.1f} uV off the closed loop's reference level"]
+
+
+def main():
+    try:
+        place = bench.folder([])
+        header, cells = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        if not header or not cells or not os.path.exists(header) or not os.path.exists(cells):
+            raise bench.MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST names no file")
+        figures, notes = measure(place, header, cells)
+        bench.check_figures(figures)
+    except (bench.MeasureError, netlist.NetlistError) as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"# {note}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
