@@ -2,6 +2,7 @@
 
 .param fin_ghz=1.52
 .param fin={fin_ghz*1g}
+.param lo_dbm=0
 
 * supplies and references
 vcc vcc 0 {vdd}
@@ -10,8 +11,8 @@ vref vref 0 {vdd}
 iref vref iref 100u
 irefl vref irefl 100u
 
-* LO at 0 dBm from 50 ohm
-vlo lo_source 0 sin(0 0.632 {fin})
+* LO from 50 ohm, 0.632 V open circuit at 0 dBm
+vlo lo_source 0 sin(0 {0.632*pow(10, lo_dbm/20)} {fin})
 rlo lo_source lo 50
 
 * baseband at common mode, 100 ohm per pin
@@ -27,7 +28,7 @@ xdut vcc 0 lo bbip bbin bbqp bbqn ifp ifn iref islquad
 xload ifp ifn irefl vccl 0 ifvga_input
 
 * start-up noise at one latch output
-.include benches/kick.inc
+.include build/benches/kick.inc
 
 .include build/benches/divider.save.inc
 .save v(lo) v(xdut.loip) v(xdut.loin) v(xdut.ckp) v(xdut.ckn)
@@ -35,7 +36,10 @@ xload ifp ifn irefl vccl 0 ifvga_input
 .save v(xdut.xdiv.m2p) v(xdut.xdiv.m2n) v(xdut.xdiv.s2p) v(xdut.xdiv.s2n)
 
 * 20 ns to start, then at least eight divider periods
-.tran 1p {20n+44/fin} 0 {0.02/fin}
+* Cap the step at 10 ps and integrate at first order. Between the noise bursts the runs at ff_hot
+* otherwise stopped on a time step too small in an npn13G2, at 0.5 to 2.4 GHz.
+.options maxord=1
+.tran 1p {20n+44/fin} 0 {min(0.02/fin, 10p)}
 
 .control
 run

@@ -44,20 +44,4 @@ xmfin LOIN VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=6 ad=3p as=6p pd=20.6u ps
 xmfqp LOQP VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=6 ad=3p as=6p pd=20.6u ps=41.2u ; 0.6 mA tail
 xmfqn LOQN VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=6 ad=3p as=6p pd=20.6u ps=41.2u ; 0.6 mA tail
 
-* Wire loads
-xcwckp CKP GND cparasitic c=20f ; clock tree to four latches
-xcwckn CKN GND cparasitic c=20f ; clock tree to four latches
-xcwm1p m1p GND cparasitic c=5f ; master to its slave
-xcwm1n m1n GND cparasitic c=5f ; master to its slave
-xcwm2p m2p GND cparasitic c=5f ; master to its slave
-xcwm2n m2n GND cparasitic c=5f ; master to its slave
-xcws1p s1p GND cparasitic c=10f ; crossing to the other flip-flop
-xcws1n s1n GND cparasitic c=10f ; crossing to the other flip-flop
-xcws2p s2p GND cparasitic c=10f ; crossing to the other flip-flop
-xcws2n s2n GND cparasitic c=10f ; crossing to the other flip-flop
-xcwloip LOIP GND cparasitic c=15f ; track to the I mixer
-xcwloin LOIN GND cparasitic c=15f ; track to the I mixer
-xcwloqp LOQP GND cparasitic c=15f ; track to the Q mixer
-xcwloqn LOQN GND cparasitic c=15f ; track to the Q mixer
-
 .ends divider

@@ -16,28 +16,46 @@ xrbp VBLO basep GND rppd w=1u l=15.1u ; 4 kohm with 2 pF
 xrbn VBLO basen GND rppd w=2u l=5.9u ; 0.8 kohm with 10 pF
 
 * Single-ended to differential pair
-xqp colp basep emit GND npn13G2 Nx=1 ; 1 mA peak, near peak fT
+* Tie the LO-side collector to VCC and take the output from the unused side alone. A load under
+* xqp forward-biased its base-collector junction by up to 0.7 V at the +6 dBm LO peak.
+xqp VCC basep emit GND npn13G2 Nx=1 ; 1 mA peak, near peak fT
 xqn coln basen emit GND npn13G2 Nx=1 ; matched to xqp
-xrlp VCC colp GND rppd w=4u l=3.58u ; 250 ohm, 0.25 V swing
-xrln VCC coln GND rppd w=4u l=3.58u ; 250 ohm, 0.25 V swing
-xcwcp colp GND cparasitic c=10f
+xrln VCC coln GND rppd w=4u l=7.43u ; 500 ohm, 0.5 V swing, 0.25 V each way from the reference
 xcwcn coln GND cparasitic c=10f
 xmtail emit VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=10 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; 1.0 mA
 
-* Limiting stage
+* Limiter reference
+xrref VCC cref GND rppd w=4u l=7.43u ; as xrln, so cref sits at the middle of the coln swing
+xmref cref VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=5 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; 0.5 mA, half the input tail
+xcwref cref GND cparasitic c=10f
+
+* Limiting stages
 * Square the clock before it reaches the latches. A 0.5 GHz sine gave 2.0 V/ns at the clock pairs,
 * slow enough for master and slave to be open together, and at ff_hot a slave raced through.
+* Two stages keep the division at -6 dBm, where one gave 2.8 V/ns and the counter divided by 1.3.
 xqlp limp coln lemit GND npn13G2 Nx=1 ; 1 mA peak, as the input pair
-xqln limn colp lemit GND npn13G2 Nx=1 ; matched to xqlp
+xqln limn cref lemit GND npn13G2 Nx=1 ; matched to xqlp
 xrllp VCC limp GND rppd w=4u l=3.58u ; 250 ohm, 0.25 V swing
 xrlln VCC limn GND rppd w=4u l=3.58u ; 250 ohm, 0.25 V swing
 xcwlp limp GND cparasitic c=10f
 xcwln limn GND cparasitic c=10f
-xmltail lemit VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=10 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; 1.0 mA
+* Keep the tail's capacitance off the emitters: the single-ended drive lifts them 0.3 V at each
+* edge, and the charging current overshot the collectors into 0.4 V of forward base-collector bias.
+xriso lemit ltail GND rppd w=4u l=7.43u ; 500 ohm, leaves the tail 0.9 V at ss_cold
+xmltail ltail VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=10 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; 1.0 mA
+
+* Second limiting stage
+xqsp sqp limn semit GND npn13G2 Nx=1 ; 1 mA peak, as the input pair
+xqsn sqn limp semit GND npn13G2 Nx=1 ; matched to xqsp
+xrlsp VCC sqp GND rppd w=4u l=3.58u ; 250 ohm, 0.25 V swing
+xrlsn VCC sqn GND rppd w=4u l=3.58u ; 250 ohm, 0.25 V swing
+xcwsp sqp GND cparasitic c=10f
+xcwsn sqn GND cparasitic c=10f
+xmstail semit VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=10 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; 1.0 mA
 
 * Clock followers
-xqfp VCC limn CKP GND npn13G2 Nx=1 ; 0.5 mA into four latch clock pairs
-xqfn VCC limp CKN GND npn13G2 Nx=1 ; 0.5 mA into four latch clock pairs
+xqfp VCC sqn CKP GND npn13G2 Nx=1 ; 0.5 mA into four latch clock pairs
+xqfn VCC sqp CKN GND npn13G2 Nx=1 ; 0.5 mA into four latch clock pairs
 xmfp CKP VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=5 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; 0.5 mA
 xmfn CKN VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=5 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; 0.5 mA
 xcwkp CKP GND cparasitic c=20f

@@ -49,3 +49,59 @@ by nFET follower copies of the reference core, open loop, which keeps each line'
 of the IREF loop (step time constants of 5 to 7 ns). VBNM's copy swaps the two gate geometries and
 uses four followers into five diodes to hold its unit current within 1.5% of 100 uA at tt,
 ss_cold and ff_hot; that ratio rests on simulation and has not been run over mismatch.
+
+Start-up noise set the pace of the supply ramp
+----------------------------------------------
+
+The supply-ramp run took about 28 minutes a corner. ngspice breaks its time step at every sample
+of a noise source, and the start-up noise at the latch output had a sample every 10 ps for the
+whole microsecond, so a 240 ns ramp took 107,000 time points against 27,000 without it. The
+noise now comes from ``benches/kick.py`` as a seeded PWL current in 1 ns bursts every 20 ns,
+and the ramp takes about 8 minutes. At ff_hot every lag moved by under 0.3 mV and the largest
+collector to emitter voltage by under 0.1 mV. The phasor bench was already held to its 4 ps step
+limit, which a larger limit did not relieve (8 ps gave more time points, not fewer).
+
+Loop gain read by voltage injection alone
+-----------------------------------------
+
+A first ``bias_loop`` deck broke the reference loop with a plain voltage source at the helper's
+gate and read 94 degrees of phase margin. The broken gate no longer loaded the reference node, so
+the loop looked faster than it is. A replica of the helper (and of the core load) now keeps that
+load in place, and the margin reads 82.3 degrees at tt, within 0.1 degree of Middlebrook's double
+injection on the same circuit.
+
+Mirrored npn13G2 refused by DRC
+-------------------------------
+
+Drawing the S1 and M2 latches as mirrored copies failed the kit's deck (CntB.h1, CntB.g2) at
+every npn13G2. The mirrored latches now place each npn13G2 upright at its mirrored position,
+which draws the same device since it is symmetric in x.
+
+Via spacing at the ground rail
+------------------------------
+
+The ground rail's Via1 arrays overlapped those of the tail source straps (rule V1.b). The straps
+now join the rail on Metal2 only.
+
+Wire loads refused by LVS
+-------------------------
+
+``signoff run`` took the divider's ``cparasitic`` wire loads as ideal elements, although
+``signoff extract`` had matched. They were removed from ``cells/divider.spice`` once the
+extraction gave the divider's wiring capacitance.
+
+Collector-emitter check lost after extraction
+---------------------------------------------
+
+The whole-circuit benches failed on their vce figure once the divider was extracted, because the
+save lists named the schematic's nodes (``xdut.xdiv.xs1.sample``) and the extraction flattens
+them (``xs1_sample``). The save lists now carry both names.
+
+Extracted divider 2.4 times slower
+----------------------------------
+
+Magic writes every finger of the divider's nFETs as its own device (112 in all), and the phasor
+and divider runs took 2.4 times as long as on the schematic. ``layout/merge_fingers.py`` joins
+each transistor's fingers back into one device, signoff checks that netlist against the schematic
+and against Magic's capacitance, and the runs now take 1.15 to 1.35 times as long as the
+schematic's.

@@ -1,0 +1,186 @@
+LO level
+========
+
+The LO enters ``lo_input`` single-ended through 2 pF onto one base of the input pair, while the
+other base sits on 10 pF at the same bias (VBLO). The LO-side collector is tied to VCC and only
+the unused side carries a load (500 ohm), whose 0.5 V swing is compared with a reference half a
+swing below VCC (``cref``, the same resistor carrying half the input tail). Two limiting stages of
+1.0 mA and 250 ohm follow, then the clock followers into the four latches. The specified level is
+0 dBm from 50 ohm, and the path divides by four from -6 to +6 dBm over the whole 0.5 to 3.2 GHz
+range.
+
+Clock edges
+-----------
+
+The slowest and weakest LO gives the slowest clock, because a sine at 0.5 GHz and -6 dBm puts
+only about 0.5 V/ns on the input base. At the latches' clock pairs it becomes the following differential edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -6 dBm (V/ns)
+     - 0 dBm (V/ns)
+   * - tt
+     - 8.0
+     - 10.5
+   * - ss_cold
+     - 9.0
+     - 10.9
+   * - ff_hot
+     - 6.8
+     - 10.1
+
+With one limiting stage the edge at ff_hot was 2.8 V/ns at -6 dBm, and the counter divided by 1.3
+(see ``doc/failures.rst``). The row ``lo_margin`` of ``signoff/islquad.toml`` holds the division
+at 0.5 GHz and -6 dBm at every corner.
+
+Forward base-collector bias
+---------------------------
+
+With a load under the LO-side device, its base rose 0.6 to 0.7 V above its collector at the
++6 dBm peak. With the collector tied to VCC, the junction now sees at most the LO peak less the
+0.3 V that VBLO sits below VCC, which is 0.32 V at +6 dBm and 0.02 V at 0 dBm. In the limiting stages the forward bias is the swing of the
+stage before plus its overshoot at the edge. Over the sweep below it reaches 0.30 V at ff_hot,
+0.33 V at tt and 0.36 V at ss_cold, where a junction at -40 C conducts nothing at that bias.
+
+Sweep
+-----
+
+You run the sweep with ``make lo-sweep``. It runs the ``divider`` bench on the schematic divider
+at tt, ss_cold and ff_hot, at 0.5, 1.0, 1.52, 2.4 and 3.2 GHz and at -6, 0 and +6 dBm (the deck
+parameter ``lo_dbm``), and leaves its runs in ``build/records/lo_sweep``. Every one of the 45
+points divides by four. The table gives the division ratio and the largest npn13G2 collector to
+emitter voltage of the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LO (GHz)
+     - Ratio, -6 dBm
+     - Ratio, 0 dBm
+     - Ratio, +6 dBm
+     - Vce (V), -6 dBm
+     - Vce (V), 0 dBm
+     - Vce (V), +6 dBm
+   * - tt
+     - 0.5
+     - 4.000
+     - 4.000
+     - 4.000
+     - 1.22
+     - 1.21
+     - 1.20
+   * - tt
+     - 1.0
+     - 4.000
+     - 4.000
+     - 4.000
+     - 1.21
+     - 1.20
+     - 1.19
+   * - tt
+     - 1.52
+     - 4.000
+     - 4.000
+     - 4.000
+     - 1.20
+     - 1.20
+     - 1.19
+   * - tt
+     - 2.4
+     - 4.000
+     - 4.000
+     - 4.000
+     - 1.20
+     - 1.19
+     - 1.19
+   * - tt
+     - 3.2
+     - 4.000
+     - 4.000
+     - 4.000
+     - 1.20
+     - 1.19
+     - 1.19
+   * - ss_cold
+     - 0.5
+     - 4.000
+     - 4.000
+     - 4.000
+     - 1.30
+     - 1.29
+     - 1.28
+   * - ss_cold
+     - 1.0
+     - 4.000
+     - 4.000
+     - 4.000
+     - 1.29
+     - 1.28
+     - 1.28
+   * - ss_cold
+     - 1.52
+     - 4.000
+     - 4.000
+     - 4.000
+     - 1.28
+     - 1.28
+     - 1.28
+   * - ss_cold
+     - 2.4
+     - 4.000
+     - 4.000
+     - 4.000
+     - 1.28
+     - 1.28
+     - 1.28
+   * - ss_cold
+     - 3.2
+     - 4.000
+     - 4.000
+     - 4.000
+     - 1.28
+     - 1.28
+     - 1.28
+   * - ff_hot
+     - 0.5
+     - 4.000
+     - 4.000
+     - 4.000
+     - 1.12
+     - 1.13
+     - 1.12
+   * - ff_hot
+     - 1.0
+     - 4.000
+     - 4.000
+     - 4.000
+     - 1.13
+     - 1.12
+     - 1.11
+   * - ff_hot
+     - 1.52
+     - 4.000
+     - 4.000
+     - 4.000
+     - 1.12
+     - 1.11
+     - 1.11
+   * - ff_hot
+     - 2.4
+     - 4.000
+     - 4.000
+     - 4.000
+     - 1.12
+     - 1.11
+     - 1.11
+   * - ff_hot
+     - 3.2
+     - 4.000
+     - 4.000
+     - 4.000
+     - 1.11
+     - 1.11
+     - 1.11
