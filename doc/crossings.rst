@@ -143,3 +143,38 @@ crossing. The supply current is specified at tt only and is given for informatio
 
 The baseband pair has the least headroom at ff_hot_2v7, 0.22 V of Vds - Vdsat at 1.3 V peak
 against 0.53 V at tt. The mixer tails have the least at ss_cold_3v3, 0.12 V at 1.3 V peak.
+
+Mismatch at the extremes
+------------------------
+
+The mismatch rows are specified at tt. You run the same 30 fixed-seed samples of the ``phasor``
+bench at ss_cold and at ff_hot with ``make mismatch-corners``, on the schematics, which leaves
+its runs in ``build/records/mismatch_ss_cold`` and ``build/records/mismatch_ff_hot``. Every
+sample holds its rows at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Image suppression, worst of 30 samples (dBc)
+     - at least 35
+     - 47.1
+     - 44.2 (sample 28)
+     - 44.8 (sample 28)
+   * - Carrier leakage before trim, worst of 30 samples (dBc)
+     - at least 35
+     - 46.1
+     - 45.5 (sample 26)
+     - 46.2 (sample 5)
+   * - Quadrature error sigma over 30 samples (degrees)
+     - at most 0.3
+     - 0.094
+     - 0.109
+     - 0.097
+
+The tt column is that of the last whole sign-off run in ``README.md``, made before the LO input
+gained its second limiting stage.
