@@ -6,6 +6,7 @@ CELLS = $(wildcard cells/*.spice)
 BENCHES = phasor divider ramp divider_alone
 SAVES = $(BENCHES:%=build/benches/%.save.inc)
 CORNER ?= tt
+JOBS ?= 3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all test sim signoff clean layout layout-png
@@ -54,23 +55,23 @@ test: all
 sim: all
 	signoff sim $(CONFIG) phasor --corner $(CORNER) --samples 0
 
-# Records outside CI, on the schematic divider
+# Records outside CI, on the extracted divider as CI simulates it
 .PHONY: lo-sweep crossings mismatch-corners
 CROSSINGS = ss_cold_3v3,ff_hot_2v7,ss_cold_bcs,ff_hot_wcs
 
 # LO level from -6 to +6 dBm over the input range
 lo-sweep: all
-	signoff sim $(CONFIG) divider --schematic --corner tt,ss_cold,ff_hot --at fin_ghz=0.5,1.0,1.52,2.4,3.2 --at lo_dbm=-6,0,6 -j 3 --out build/records/lo_sweep
+	signoff sim $(CONFIG) divider --corner tt,ss_cold,ff_hot --at fin_ghz=0.5,1.0,1.52,2.4,3.2 --at lo_dbm=-6,0,6 -j $(JOBS) --out build/records/lo_sweep
 
 # Each block's shortest bench at the crossed corners of records/crossings.toml
 crossings: all
-	signoff sim records/crossings.toml latch phasor --schematic --corner $(CROSSINGS) --samples 0 -j 3 --out build/records/crossings
-	signoff sim records/crossings.toml divider --schematic --corner $(CROSSINGS) --at fin_ghz=0.5,3.2 -j 3 --out build/records/crossings_divider
+	signoff sim records/crossings.toml latch phasor --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/records/crossings
+	signoff sim records/crossings.toml divider --corner $(CROSSINGS) --at fin_ghz=0.5,3.2 -j $(JOBS) --out build/records/crossings_divider
 
 # Mismatch samples at both extremes
 mismatch-corners: all
-	signoff sim $(CONFIG) phasor --schematic --corner ss_cold --samples 30 -j 3 --out build/records/mismatch_ss_cold
-	signoff sim $(CONFIG) phasor --schematic --corner ff_hot --samples 30 -j 3 --out build/records/mismatch_ff_hot
+	signoff sim $(CONFIG) phasor --corner ss_cold --samples 30 -j $(JOBS) --out build/records/mismatch_ss_cold
+	signoff sim $(CONFIG) phasor --corner ff_hot --samples 30 -j $(JOBS) --out build/records/mismatch_ff_hot
 
 signoff: all
 	signoff run $(CONFIG)

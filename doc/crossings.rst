@@ -40,9 +40,10 @@ Results
 -------
 
 You run the crossings with ``make crossings``. It runs each block's shortest bench once at each
-crossing, on the schematics: ``latch`` (the latch pairs), ``divider`` at 0.5 and 3.2 GHz
-(``lo_input`` and the divider, at 0 dBm and at the -6 dBm of row ``lo_margin``) and ``phasor``
-without mismatch samples (mixers, bias and the whole circuit). The runs are left in
+crossing, with the divider as extracted from its layout and the other blocks as schematics:
+``latch`` (the latch pairs), ``divider`` at 0.5 and 3.2 GHz (``lo_input`` and the divider, at
+0 dBm and at the -6 dBm of row ``lo_margin``) and ``phasor`` without mismatch samples (mixers,
+bias and the whole circuit). The runs are left in
 ``build/records/crossings`` and ``build/records/crossings_divider``. Every row holds at every
 crossing. The supply current is specified at tt only and is given for information.
 
@@ -58,45 +59,45 @@ crossing. The supply current is specified at tt only and is given for informatio
      - Bench
    * - Output from 1.0 V differential DC on I (mV)
      - at least 50
-     - 164.1
-     - 205.1
-     - 146.4
-     - 228.7
+     - 164.2
+     - 205.2
+     - 146.5
+     - 228.8
      - ``phasor``
    * - Image suppression (dBc)
      - at least 35
-     - 92.1
-     - 102.6
-     - 95.5
-     - 92.5
+     - 77.6
+     - 72.4
+     - 75.3
+     - 75.4
      - ``phasor``
    * - Quadrature error (degrees)
      - at most 0.7
-     - 0.0013
-     - 0.0002
-     - 0.0025
-     - 0.0011
+     - 0.062
+     - 0.044
+     - 0.048
+     - 0.058
      - ``phasor``
    * - Supply current, LO running (mA)
      - at most 20 at tt
-     - 15.45
+     - 15.46
      - 15.29
      - 15.08
      - 15.59
      - ``phasor``
    * - Largest npn13G2 collector to emitter voltage (V)
      - at most 1.5
-     - 1.30
-     - 1.11
-     - 1.20
-     - 1.22
+     - 1.28
+     - 1.10
+     - 1.19
+     - 1.21
      - ``phasor``
    * - Baseband pair least Vds - Vdsat at 1.3 V peak (V)
      - 
-     - 0.83
+     - 0.81
      - 0.22
-     - 0.32
-     - 0.71
+     - 0.31
+     - 0.70
      - ``phasor``
    * - Mixer tails least Vds at 1.3 V peak (V)
      - 
@@ -104,6 +105,13 @@ crossing. The supply current is specified at tt only and is given for informatio
      - 0.26
      - 0.14
      - 0.24
+     - ``phasor``
+   * - Reference pin voltage (V)
+     - 
+     - 2.18
+     - 1.86
+     - 2.19
+     - 1.86
      - ``phasor``
    * - Sample over hold transconductance of the latch
      - at least 2
@@ -126,7 +134,14 @@ crossing. The supply current is specified at tt only and is given for informatio
      - 4.000
      - 4.000
      - ``divider``
-   * - Division at 0.5 and 3.2 GHz, -6 dBm
+   * - Division at 0.5 GHz, -6 dBm
+     - 3.99 to 4.01
+     - 4.000
+     - 4.000
+     - 4.000
+     - 4.000
+     - ``divider``
+   * - Division at 3.2 GHz, -6 dBm
      - 3.99 to 4.01
      - 4.000
      - 4.000
@@ -135,22 +150,24 @@ crossing. The supply current is specified at tt only and is given for informatio
      - ``divider``
    * - Largest npn13G2 collector to emitter voltage, divider bench (V)
      - at most 1.5
-     - 1.32
-     - 1.12
-     - 1.22
-     - 1.22
+     - 1.30
+     - 1.10
+     - 1.21
+     - 1.21
      - ``divider``
 
 The baseband pair has the least headroom at ff_hot_2v7, 0.22 V of Vds - Vdsat at 1.3 V peak
-against 0.53 V at tt. The mixer tails have the least at ss_cold_3v3, 0.12 V at 1.3 V peak.
+against 0.51 V at tt. The mixer tails have the least at ss_cold_3v3, 0.12 V at 1.3 V peak.
 
 Mismatch at the extremes
 ------------------------
 
 The mismatch rows are specified at tt. You run the same 30 fixed-seed samples of the ``phasor``
-bench at ss_cold and at ff_hot with ``make mismatch-corners``, on the schematics, which leaves
-its runs in ``build/records/mismatch_ss_cold`` and ``build/records/mismatch_ff_hot``. Every
-sample holds its rows at both corners.
+bench at ss_cold and at ff_hot with ``make mismatch-corners``, with the divider as extracted from
+its layout and the other blocks as schematics, which leaves its runs in
+``build/records/mismatch_ss_cold`` and ``build/records/mismatch_ff_hot``. Every sample holds its
+rows at both corners. The tt column comes from the whole run of ``.ci/run`` named in
+``README.md``, on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -162,19 +179,16 @@ sample holds its rows at both corners.
      - ff_hot
    * - Image suppression, worst of 30 samples (dBc)
      - at least 35
-     - 47.1
-     - 44.2 (sample 28)
-     - 44.8 (sample 28)
+     - 45.3 (sample 21)
+     - 45.6 (sample 21)
+     - 45.1 (sample 21)
    * - Carrier leakage before trim, worst of 30 samples (dBc)
      - at least 35
-     - 46.1
-     - 45.5 (sample 26)
-     - 46.2 (sample 5)
+     - 44.5 (sample 12)
+     - 44.3 (sample 12)
+     - 45.1 (sample 12)
    * - Quadrature error sigma over 30 samples (degrees)
      - at most 0.3
-     - 0.094
+     - 0.111
      - 0.109
-     - 0.097
-
-The tt column is that of the last whole sign-off run in ``README.md``, made before the LO input
-gained its second limiting stage.
+     - 0.116

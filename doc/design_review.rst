@@ -58,7 +58,9 @@ First review
      - Serious
      - Circuit faults go into the mixer and the bias, which stay schematic; the layout fault
        patches the layout script.
-     - Not built yet; listed in ``signoff/pending``.
+     - ``q_lo_swapped`` fails ``image`` and ``bias_vbnd_diode_wide`` fails ``bias_lo_tail`` in
+       ``signoff/islquad.toml``; ``divider_hold_swap`` fails ``lvs`` in ``signoff/divider.toml``.
+       All three are caught.
    * - DR-7
      - At 5 mV offset per path the worst of 30 samples fell below 35 dBc in 5 to 8% of seed sets.
      - Serious
@@ -78,8 +80,8 @@ First review
      - Serious
      - Gear integration and reltol=1e-4 for every bench, ``minutes`` set on the ramp bench, and the
        ramp run at ss_cold first.
-     - ``ramp`` at ss_cold ran without a stall in about 28 minutes on one thread; ``minutes`` is
-       50. A whole CI run takes 40 to 44 minutes on 8 cores, against an aim of 30.
+     - ``ramp`` runs without a stall at every corner, in about 8 minutes a corner on one thread
+       since the start-up noise comes in bursts (R-3); ``minutes`` is 50.
    * - DR-10
      - The baseband pair's headroom was taken at the LO peak, where the quad emitters are
        highest.
@@ -204,8 +206,9 @@ sideband tones, weaker and stronger LO levels, crossed corners and integration s
      - Serious
      - The start-up noise comes in 1 ns bursts every 20 ns (ngspice broke its step at each 10 ps
        noise sample), the phasor windows settle for 5 ns after a 12 ns start, and the whole
-       circuit simulates the divider with its fingers merged.
-     - ``.ci/run`` prints the CPU minutes. The ramp at ff_hot moved by under 0.3 mV in every lag
+       circuit simulates the extracted divider with each transistor's fingers merged into one
+       device (one device a finger ran 2.4 times slower).
+     - ``.ci/run`` prints the CPU minutes, CPU_STATE. The ramp at ff_hot moved by under 0.3 mV in every lag
        and 0.0001 V in ``vce_max_v``; two mismatch samples of the phasor bench moved by 0.02 dB
        in image and leakage and 0.001 degree in quadrature.
    * - R-4

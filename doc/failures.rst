@@ -105,3 +105,37 @@ and divider runs took 2.4 times as long as on the schematic. ``layout/merge_fing
 each transistor's fingers back into one device, signoff checks that netlist against the schematic
 and against Magic's capacitance, and the runs now take 1.15 to 1.35 times as long as the
 schematic's.
+
+Race-through at -6 dBm, ff_hot
+------------------------------
+
+With one limiting stage, a 0.5 GHz LO at -6 dBm gave 2.8 V/ns at the clock pairs at ff_hot, and
+the counter divided by 1.34. A second limiting stage (1.0 mA, 250 ohm loads) raises that edge to
+6.8 V/ns, and the row ``lo_margin`` now holds the case at every corner.
+
+Input device saturated at +6 dBm
+--------------------------------
+
+With a load under the LO-side collector of the input pair, its base rose 0.58 to 0.74 V above
+its collector at the LO peak of +6 dBm. That collector now goes to VCC, and the unused side's
+single 500 ohm load is compared with a reference half a swing below VCC (the same resistor on
+half the input tail), which leaves 0.32 V of forward bias at +6 dBm.
+
+Tail kick in the single-ended limiter
+-------------------------------------
+
+Driven from one side, the first limiting stage lifts its emitters by 0.3 V at each edge, and the
+current that charges the tail's capacitance overshot the collectors to 0.41 V of forward
+base-collector bias (ss_cold, 3.2 GHz). A 500 ohm rppd between the emitters and the tail holds it
+to 0.34 V.
+
+Divider bench stopped at ff_hot after the burst noise
+-----------------------------------------------------
+
+Once the start-up noise came in bursts, the ``divider`` bench at ff_hot stopped on a time step
+too small in an npn13G2 at 0.5 to 2.4 GHz, on the schematic divider. Continuous noise had broken
+the step every 10 ps, which kept ngspice's integration at first order. Capping the step at 10 ps
+cured the 0.5 GHz case, and first-order integration (``maxord=1``) the others, but it doubled the
+bench's run time. On the extracted divider every run of the bench (0.5 to 6 GHz, 0 and -6 dBm,
+all three corners) completes at the default order with the 10 ps cap, so ``maxord=1`` was taken
+out again; CI and the records now run the extracted divider alone.

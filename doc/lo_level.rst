@@ -13,7 +13,8 @@ Clock edges
 -----------
 
 The slowest and weakest LO gives the slowest clock, because a sine at 0.5 GHz and -6 dBm puts
-only about 0.5 V/ns on the input base. At the latches' clock pairs it becomes the following differential edge.
+only about 0.5 V/ns on the input base. At the latches' clock pairs it becomes the differential
+edge below, read from an earlier run of the sweep on the schematic divider.
 
 .. list-table::
    :header-rows: 1
@@ -40,16 +41,18 @@ Forward base-collector bias
 
 With a load under the LO-side device, its base rose 0.6 to 0.7 V above its collector at the
 +6 dBm peak. With the collector tied to VCC, the junction now sees at most the LO peak less the
-0.3 V that VBLO sits below VCC, which is 0.32 V at +6 dBm and 0.02 V at 0 dBm. In the limiting stages the forward bias is the swing of the
-stage before plus its overshoot at the edge. Over the sweep below it reaches 0.30 V at ff_hot,
-0.33 V at tt and 0.36 V at ss_cold, where a junction at -40 C conducts nothing at that bias.
+0.3 V that VBLO sits below VCC, which is 0.32 V at +6 dBm and 0.02 V at 0 dBm. In the limiting
+stages the forward bias is the swing of the stage before plus its overshoot at the edge. Over the
+earlier schematic sweep it reached 0.30 V at ff_hot, 0.33 V at tt and 0.36 V at ss_cold, where a
+junction at -40 C conducts nothing at that bias.
 
 Sweep
 -----
 
-You run the sweep with ``make lo-sweep``. It runs the ``divider`` bench on the schematic divider
-at tt, ss_cold and ff_hot, at 0.5, 1.0, 1.52, 2.4 and 3.2 GHz and at -6, 0 and +6 dBm (the deck
-parameter ``lo_dbm``), and leaves its runs in ``build/records/lo_sweep``. Every one of the 45
+You run the sweep with ``make lo-sweep``. It runs the ``divider`` bench with the divider as
+extracted from its layout and the other blocks as schematics, as CI does, at tt, ss_cold and
+ff_hot, at 0.5, 1.0, 1.52, 2.4 and 3.2 GHz and at -6, 0 and +6 dBm (the deck parameter
+``lo_dbm``), and leaves its runs in ``build/records/lo_sweep``. Every one of the 45
 points divides by four. The table gives the division ratio and the largest npn13G2 collector to
 emitter voltage of the bench.
 
@@ -69,118 +72,132 @@ emitter voltage of the bench.
      - 4.000
      - 4.000
      - 4.000
-     - 1.22
-     - 1.21
      - 1.20
+     - 1.19
+     - 1.18
+
    * - tt
      - 1.0
      - 4.000
      - 4.000
      - 4.000
-     - 1.21
      - 1.20
      - 1.19
+     - 1.18
+
    * - tt
      - 1.52
      - 4.000
      - 4.000
      - 4.000
-     - 1.20
-     - 1.20
      - 1.19
+     - 1.19
+     - 1.18
+
    * - tt
      - 2.4
      - 4.000
      - 4.000
      - 4.000
-     - 1.20
      - 1.19
      - 1.19
+     - 1.19
+
    * - tt
      - 3.2
      - 4.000
      - 4.000
      - 4.000
-     - 1.20
      - 1.19
      - 1.19
+     - 1.19
+
    * - ss_cold
      - 0.5
      - 4.000
      - 4.000
      - 4.000
-     - 1.30
-     - 1.29
      - 1.28
+     - 1.27
+     - 1.27
+
    * - ss_cold
      - 1.0
      - 4.000
      - 4.000
      - 4.000
-     - 1.29
-     - 1.28
-     - 1.28
+     - 1.27
+     - 1.27
+     - 1.27
+
    * - ss_cold
      - 1.52
      - 4.000
      - 4.000
      - 4.000
-     - 1.28
-     - 1.28
-     - 1.28
+     - 1.27
+     - 1.27
+     - 1.27
+
    * - ss_cold
      - 2.4
      - 4.000
      - 4.000
      - 4.000
-     - 1.28
-     - 1.28
-     - 1.28
+     - 1.27
+     - 1.27
+     - 1.27
+
    * - ss_cold
      - 3.2
      - 4.000
      - 4.000
      - 4.000
-     - 1.28
-     - 1.28
-     - 1.28
+     - 1.27
+     - 1.27
+     - 1.27
+
    * - ff_hot
      - 0.5
      - 4.000
      - 4.000
      - 4.000
      - 1.12
-     - 1.13
-     - 1.12
+     - 1.11
+     - 1.11
+
    * - ff_hot
      - 1.0
      - 4.000
      - 4.000
      - 4.000
-     - 1.13
      - 1.12
      - 1.11
+     - 1.10
+
    * - ff_hot
      - 1.52
      - 4.000
      - 4.000
      - 4.000
-     - 1.12
      - 1.11
      - 1.11
+     - 1.10
+
    * - ff_hot
      - 2.4
      - 4.000
      - 4.000
      - 4.000
-     - 1.12
      - 1.11
-     - 1.11
+     - 1.10
+     - 1.10
+
    * - ff_hot
      - 3.2
      - 4.000
      - 4.000
      - 4.000
      - 1.11
-     - 1.11
-     - 1.11
+     - 1.10
+     - 1.10

@@ -148,22 +148,16 @@ def measure(place, header, cells):
     return figures, [f"broken loop {1e6 * offset:.1f} uV off the closed loop's reference level"]
 
 
+def inputs():
+    """The kit header and the cells' netlist that signoff hands the command."""
+    header, cells = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    if not header or not cells or not os.path.exists(header) or not os.path.exists(cells):
+        raise bench.MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST names no file")
+    return header, cells
+
+
 def main():
-    try:
-        place = bench.folder([])
-        header, cells = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        if not header or not cells or not os.path.exists(header) or not os.path.exists(cells):
-            raise bench.MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST names no file")
-        figures, notes = measure(place, header, cells)
-        bench.check_figures(figures)
-    except (bench.MeasureError, netlist.NetlistError) as error:
-        print(f"measurement failed: {error}", file=sys.stderr)
-        return 1
-    for note in notes:
-        print(f"# {note}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.main(lambda place: measure(place, *inputs()), [])
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 # islquad
 
 islquad is a 380 MHz I/Q modulator for the transmit path of a W-CDMA handset radio in IHP SG13G2.
-A 1.52 GHz LO at 0 dBm is made differential by one npn13G2 pair, squared by a limiting stage
+A 1.52 GHz LO at 0 dBm is made differential by one npn13G2 pair, squared by two limiting stages
 and divided by four into quadrature by a Johnson counter of asymmetric CML latches. Emitter
 followers carry the two 380 MHz phases to two Gilbert cells, whose degenerated sg13_hv nFET
 pairs take balanced I and Q at 1.5 V common mode. Both cells share one pair of rsil loads, so
@@ -21,44 +21,56 @@ emitter degeneration, so the hold-to-sample handover is fast while both phases s
             +----------+
 ```
 
-## Results at the typical corner
+## Results
 
-Every figure below is from the schematic (no layout is extracted yet), made by one whole run of
-`signoff run signoff/islquad.toml` as CI runs it; the mismatch figures are over its 30 fixed-seed
-samples at tt. The corners are tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, wcs passives and
-HBTs) and ff_hot (ff, 3.3 V, 85 C, bcs).
+Every figure below comes from one whole run of `.ci/run` on a clean clone (the run recorded under
+CI time below), which runs `signoff run signoff/islquad.toml` and `signoff run
+signoff/divider.toml`. The divider is simulated as extracted from its layout (capacitance only,
+each transistor's fingers merged) and every other block from its schematic. The mismatch figures
+are over 30 fixed-seed samples at tt. The corners are tt (3.0 V, 27 C), ss_cold (ss, 2.7 V,
+-40 C, wcs passives and HBTs) and ff_hot (ff, 3.3 V, 85 C, bcs).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Output from 1.0 V differential DC on I (mV peak differential) | at least 50 | 190.1 | 163.8 | 206.2 | `phasor` |
-| Image suppression (dBc) | at least 35 | 108.3 | 101.0 | 103.9 | `phasor` |
-| Image suppression, worst of 30 samples (dBc) | at least 35 | 47.1 | | | `phasor` |
-| Carrier leakage before trim, worst of 30 samples (dBc) | at least 35 | 46.1 | | | `phasor` |
-| Quadrature error (degrees) | at most 0.7 | 0.0001 | 0.0002 | 0.0001 | `phasor` |
-| Quadrature error sigma over 30 samples (degrees) | at most 0.3 | 0.094 | | | `phasor` |
-| Supply current, LO running (mA) | at most 20 | 13.78 | 13.48 | 14.01 | `phasor` |
+| Output from 1.0 V differential DC on I (mV peak differential) | at least 50 | 190.2 | 163.9 | 206.4 | `phasor` |
+| Image suppression (dBc) | at least 35 | 75.4 | 77.1 | 73.3 | `phasor` |
+| Image suppression, worst of 30 samples (dBc) | at least 35 | 45.3 | | | `phasor` |
+| Carrier leakage before trim, worst of 30 samples (dBc) | at least 35 | 44.5 | | | `phasor` |
+| Quadrature error (degrees) | at most 0.7 | 0.054 | 0.064 | 0.044 | `phasor` |
+| Quadrature error sigma over 30 samples (degrees) | at most 0.3 | 0.111 | | | `phasor` |
+| Supply current, LO running (mA) | at most 20 | 15.37 | 15.03 | 15.63 | `phasor` |
 | Division, 0.5 to 3.2 GHz input | 3.99 to 4.01 | 4.000 | 4.000 | 4.000 | `divider` |
 | Division at 6 GHz input (stretch) | 3.99 to 4.01 | 4.000 | | | `divider` |
+| Division at 0.5 GHz and -6 dBm | 3.99 to 4.01 | 4.000 | 4.000 | 4.000 | `divider` |
 | Divider settling after a 1 us supply ramp (ns) | at most 10 | 0 | 0 | 0 | `ramp` |
-| Largest npn13G2 collector to emitter voltage (V) | at most 1.5 | 1.22 | 1.31 | 1.13 | `phasor`, `divider`, `ramp` |
+| Phase margin of the bias reference loop (degrees) | at least 45 | 82.3 | 82.8 | 82.2 | `bias_loop` |
+| LO tail current from VBND (mA) | 0.6 to 1.0 | 0.811 | 0.782 | 0.833 | `bias_loop` |
+| Largest npn13G2 collector to emitter voltage (V) | at most 1.5 | 1.22 | 1.31 | 1.14 | `phasor`, `divider`, `ramp` |
 | Sample over hold transconductance of the latch | at least 2 | 2.65 | 2.87 | 2.45 | `latch` |
+| Division by the divider alone at 3.2 GHz (`signoff/divider.toml`) | 3.99 to 4.01 | 4.000 | 4.000 | 4.000 | `divider_alone` |
 
-The supply ramp takes about 28 minutes a corner on one thread, and did not stall at ss_cold. The
-divider is already at 90% of its settled swing when the ramp ends, because every tail follows the
-reference current up.
+The image figure without mismatch is set by the drawn divider's small quadrature error, about
+0.05 degrees, and no longer by numerical noise as on the schematic. The largest collector to
+emitter voltage is seen in the supply ramp at ss_cold. The model rows (`model_image`,
+`vce_model`) are not built yet and stand in `signoff/pending`.
 
 Other figures of the same run, at tt unless named:
 
 | Figure | Value |
 |---|---|
-| Output at 1.3 V differential DC on I | 249.7 mV (224.2 mV at ss_cold) |
-| LO at the quad bases, peak differential, and its edge at the crossing | 0.35 V, 12.7 V/ns (ss_cold 0.36 V, 11.9 V/ns) |
-| Latch swing per side, both phases, 0.5 to 3.2 GHz | 0.296 to 0.309 V (ss_cold 0.314 to 0.33 V, ff_hot 0.272 to 0.29 V) |
-| Baseband pair's least Vds - Vdsat over the LO cycle, 1.0 V and 1.3 V | 0.66 V and 0.53 V (ss_cold 0.37 V and 0.24 V) |
-| Mixer tails' least Vds, 1.0 V and 1.3 V | 0.26 V and 0.18 V (ss_cold 0.19 V and 0.11 V) |
-| Input-referred offset sigma over 30 samples, I and Q mixers | 2.07 mV and 1.80 mV |
-| Q over I gain sigma over 30 samples | 0.038 dB |
-| S2D unused-base lag at the end of the supply ramp | -3.0 mV (ss_cold -3.0 mV) |
+| Output at 1.3 V differential DC on I | 249.8 mV (224.3 mV at ss_cold) |
+| LO at the quad bases, peak differential, and its edge at the crossing | 0.335 V, 11.1 V/ns (ss_cold 0.346 V, 10.6 V/ns) |
+| Baseband pair's least Vds - Vdsat over the LO cycle, 1.0 V and 1.3 V | 0.65 V and 0.51 V (ss_cold 0.35 V and 0.22 V) |
+| Mixer tails' least Vds, 1.0 V and 1.3 V | 0.26 V and 0.18 V (ss_cold 0.18 V and 0.11 V) |
+| Input-referred offset sigma over 30 samples, I and Q mixers | 2.12 mV and 1.71 mV |
+| Q over I gain sigma over 30 samples | 0.032 dB |
+| Bias loop crossover, DC loop gain and overshoot of a 5% reference step | 45.6 MHz, 32.3 dB, 0.9% |
+| Lag at the end of the supply ramp: S2D unused base, VBND, VBNM, VQB, VBLO, IREF | -3.1, -0.2, -0.5, -16.0, -16.4 and -0.6 mV |
+| Divider area (drawn) | 11,508 um2 |
+
+The LO level sweep (`make lo-sweep`, `doc/lo_level.rst`), the crossed corners (`make crossings`,
+`doc/crossings.rst`) and the mismatch samples at ss_cold and ff_hot (`make mismatch-corners`,
+`doc/crossings.rst`) are records made outside CI; each document names its run.
 
 ## Using it
 
@@ -75,17 +87,27 @@ Run the tests of the measurement scripts:
 
     make test
 
-`make signoff` runs the whole sign-off (every bench at every corner, with 30 mismatch samples),
-which is what `.ci/run` does after the build and the tests.
+`make signoff` runs the whole sign-off of the modulator (every bench at every corner, with 30
+mismatch samples). `.ci/run` does that after the build and the tests, and also runs
+`signoff/divider.toml`, which checks the drawn divider (DRC, LVS, extraction) and runs it alone.
+`make all` draws the divider (`build/gds/divider.gds`) and extracts it, so it needs KLayout's
+Python module and Magic as `signoff extract` calls it. `make layout-png` redraws
+`doc/divider_layout.png`.
+
+The records outside CI are make targets: `make lo-sweep` (LO level from -6 to +6 dBm),
+`make crossings` (crossed corners of `records/crossings.toml`) and `make mismatch-corners`
+(30 samples at ss_cold and ff_hot). Each takes `JOBS=N` for its cores.
 
 | Path | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block: `islquad` (top), `lo_input`, `divider`, `mixer`, `bias`, and the bench load `ifvga_input` |
-| `benches/` | ngspice decks: `phasor`, `divider`, `ramp`, `latch` |
-| `measure/` | The benches' measurement scripts, which read each run's raw file |
-| `tests/` | Known-answer tests of the measurement scripts |
-| `signoff/` | The sign-off configuration, the locked limits and the list of open items |
-| `doc/` | Design review and design failures |
+| `benches/` | ngspice decks: `phasor`, `divider`, `ramp`, `latch`, `divider_alone`, the bias loop's fixture, and `kick.py`, which writes the start-up noise |
+| `measure/` | The benches' measurement scripts, which read each run's raw file, and the `bias_loop` command bench |
+| `layout/` | The divider's klayout.db script, its plot, and the finger merge of its extraction |
+| `tests/` | Known-answer tests of the scripts, and the planted faults (`tests/faults/`) |
+| `signoff/` | The sign-off configurations, the locked limits and the list of open items |
+| `records/` | The crossed corners, for runs outside CI |
+| `doc/` | Design review, design failures, the LO level sweep, the crossed corners and the layout plot |
 
 ## Ports
 
@@ -95,24 +117,35 @@ which is what `.ci/run` does after the build and the tests.
 | LO | 0.5 to 3.2 GHz sine from 50 ohm, 0 dBm; 1.52 GHz in use |
 | BBIP, BBIN, BBQP, BBQN | 1.5 V common mode, up to 1.0 V differential DC (1.3 V peak) |
 | IFP, IFN | 380 MHz differential, common mode VCC - 0.25 V, into the IF VGA input pair |
-| IREF | 100 uA pushed into the pin |
+| IREF | 100 uA pushed into the pin, which sits at 2.02 V at tt (2.19 V at ss_cold, 1.86 V at ff_hot) |
 
 ## Benches and figures
 
 The `phasor`, `divider` and `ramp` benches simulate the whole top with a copy of the IF VGA
 input pair as load. The LO comes from a 50 ohm source and each baseband pin through 100 ohm. A
-seeded noise current at one latch output starts the counter, and each of their measurements fails
-when ngspice fell back to a transient operating point. Each prints `vce_max_v`, the largest
-collector to emitter voltage of any npn13G2 of the netlist that the run simulated. The `latch`
-bench is a DC sweep of the divider's two latch pairs alone, each on a real tail from the bias
-block.
+seeded noise current at one latch output starts the counter, in 1 ns bursts every 20 ns
+(`benches/kick.py`), and each of their measurements fails when ngspice fell back to a transient
+operating point. Each prints `vce_max_v`, the largest collector to emitter voltage of any npn13G2
+of the netlist that the run simulated. The `latch` bench is a DC sweep of the divider's two latch
+pairs alone, each on a real tail from the bias block. `bias_loop` is a command bench on the bias
+alone, fed through a kit hv PMOS mirror and loaded by real copies of the tails it feeds.
 
 | Bench | Stimulus | Figures |
 |---|---|---|
-| `phasor` | LO at 1.52 GHz; baseband windows zero, +I, -I, +Q, -Q at 1.0 V differential DC, then +I at 1.3 V | `out_mv`, `image_dbc`, `leakage_dbc`, `lo_error_deg`, `idd_ma`, each mixer's input-referred offset, LO amplitude and edge rate at the quad bases, the baseband pair's headroom |
-| `divider` | LO at 0.5 to 3.2 GHz (6 GHz at tt), baseband at common mode | `ratio`, every latch's swing in its sample and hold phases |
-| `ramp` | VCC, the reference currents and the baseband rise from zero in 1 us with the LO running | `settle_ns`, the S2D base lag at the end of the ramp |
+| `phasor` | LO at 1.52 GHz; baseband windows zero, +I, -I, +Q, -Q at 1.0 V differential DC, then +I at 1.3 V | `out_mv`, `image_dbc`, `leakage_dbc`, `lo_error_deg`, `idd_ma`, each mixer's input-referred offset, LO amplitude and edge rate at the quad bases, the baseband pair's headroom, `iref_v` |
+| `divider` | LO at 0.5 to 3.2 GHz (6 GHz at tt) and at `lo_dbm` (0 dBm, and -6 dBm at 0.5 GHz), baseband at common mode | `ratio`, every latch's swing in its sample and hold phases |
+| `ramp` | VCC, the reference currents (through hv PMOS mirrors from the ramping supply) and the baseband rise from zero in 1 us with the LO running | `settle_ns`, the lag of the S2D base and of every bias line at the end of the ramp |
 | `latch` | Sample and hold pairs on their own 0.8 mA tails | `gm_ratio`, sample over hold transconductance |
+| `bias_loop` | The reference loop broken at the helper's gate in a copy of the bias, .ac; a 5% reference step on the closed loop | `phase_margin_deg`, `crossover_mhz`, `loop_gain_db`, `step_overshoot_pct`, `lo_tail_ma`, `mixer_tail_ua` |
+| `divider_alone` | The extracted divider alone, clocked at 3.2 GHz through 50 ohm at the clock followers' levels, VBND from a diode, the mixers' LO inputs as load | `ratio`, `vce_max_v` |
+
+Three faults are planted in copies of the project by signoff, and each must fail its row:
+
+| Fault | Patch | Fails |
+|---|---|---|
+| The Q mixer's LO pair swapped at the top | `tests/faults/q_lo_swapped.patch` | `image` (the figure turns negative) |
+| The VBND line's diode in the bias drawn four times too wide | `tests/faults/bias_vbnd_diode_wide.patch` | `bias_lo_tail` (the LO tails fall to about half) |
+| One latch's hold-pair bases exchanged in the layout | `tests/faults/divider_hold_swap.patch` | `lvs` of `signoff/divider.toml` |
 
 A phasor is (2/T) times the integral of v(IFP) - v(IFN) times exp(-j w t) over four IF periods,
 with t counted from the LO source. With P_I = (P(+I) - P(-I))/2 and P_Q alike, the image figure is
@@ -121,11 +154,12 @@ modulator gives a large positive figure. Leakage is 20 log10(|P(+I)| / |P(zero)|
 
 ## Status
 
-The whole circuit is transistors (schematic) and works at every corner that CI runs. What is not
-met or not built yet is listed in `signoff/pending`: the divider layout, the real-number model and
-its bench, the planted faults and the datasheet. The baseband offset-trim DAC with its
-carrier-leakage search is a later extension.
+The whole circuit is transistors and works at every corner that CI runs, with the divider as
+extracted from its layout. What is not met or not built yet is listed in `signoff/pending`: the
+real-number model and its bench, the tone bench with the mixer resized for 1.3 V peak baseband,
+and the datasheet. The baseband offset-trim DAC with its carrier-leakage search is a later
+extension.
 
-CI (`.ci/run`) installs its Python packages, builds the bench files, runs the tests, runs
-`signoff run signoff/islquad.toml` whole and prints `signoff/pending`. A whole CI run takes 40 to 44 minutes on
-8 cores, most of it the three supply-ramp runs of about 29 minutes each.
+CI (`.ci/run`) installs its Python packages, builds the layout, the extraction and the bench
+files, runs the tests, runs `signoff run` whole on `signoff/divider.toml` and
+`signoff/islquad.toml`, and prints `signoff/pending` and the time it used. CPU_LINE
