@@ -46,8 +46,11 @@ First review
      - Serious
      - Both phases share one 0.8 mA tail, and the hold pair is weakened by 150 ohm of emitter
        degeneration instead.
-     - ``divider`` prints every latch's swing in both phases (``swing_*_v``): from 0.5 to 3.2 GHz,
-       0.272 to 0.29 V at ff_hot and 0.314 to 0.33 V at ss_cold, inside the 0.27 to 0.33 V window.
+     - ``divider`` prints every latch's swing in both phases (``swing_*_v``). With the extracted
+       divider, from 0.5 to 3.2 GHz, the least swing is 0.265 to 0.272 V at ff_hot and 0.307 to
+       0.313 V at ss_cold, and the largest 0.329 V. The wiring capacitance of the layout takes the
+       ff_hot swing up to 5 mV under the window's 0.27 V floor from 1.52 GHz up. No row holds the
+       window; the counter divides and ``vce_divider`` holds at every corner.
    * - DR-5
      - The IF VGA input pair kept a full supply while VCC ramped from 0 V.
      - Serious
@@ -66,8 +69,9 @@ First review
      - Serious
      - 3.5 mV sigma per mixer: each tail is ten separate 120 um2 units (m would share one draw),
        1.3 kohm degeneration, quad devices as separate instances.
-     - ``phasor`` prints ``offset_i_mv`` and ``offset_q_mv`` (sigma 2.07 and 1.80 mV over 30
-       samples at tt); ``leakage_mismatch`` worst of 30 samples 46.1 dBc.
+     - ``phasor`` prints ``offset_i_mv`` and ``offset_q_mv`` (sigma 2.12 and 1.71 mV over 30
+       samples at tt); ``leakage_mismatch`` worst of 30 samples 44.5 dBc (44.3 dBc at ss_cold and
+       45.1 dBc at ff_hot in ``make mismatch-corners``).
    * - DR-8
      - Long-gate tails on one bias line gave a 125 ns time constant, so the divider swing lagged
        the ramp.
@@ -88,15 +92,15 @@ First review
      - Minor
      - VQB = VCC - 0.35 V, and the phasor bench prints the pair's least Vds - Vdsat over the LO
        cycle.
-     - ``phasor`` prints ``pair_headroom_1v0_v`` and ``pair_headroom_1v3_v`` (0.37 and 0.24 V at
-       ss_cold) and the tails' least Vds (0.19 and 0.11 V at ss_cold). At 1.3 V a tail sits below
+     - ``phasor`` prints ``pair_headroom_1v0_v`` and ``pair_headroom_1v3_v`` (0.35 and 0.22 V at
+       ss_cold) and the tails' least Vds (0.18 and 0.11 V at ss_cold). At 1.3 V a tail sits below
        its Vdsat for part of the cycle, which bears on the stretch linearity row.
    * - DR-11
      - The 1 pF coupling into the quad bases left less LO than budgeted.
      - Minor
      - The budget is set at the quad bases: at least 0.23 V peak differential and 10 V/ns.
-     - ``phasor`` prints ``lo_amp_*_v`` and ``lo_slew_*_vns``: at least 0.34 V and 11.9 V/ns at
-       every corner.
+     - ``phasor`` prints ``lo_amp_*_v`` and ``lo_slew_*_vns``. With the extracted divider the
+       least are 0.320 V (ff_hot) and 10.5 V/ns (ss_cold), so the edge keeps 5% over its budget.
    * - DR-12
      - Counting any crossing let an inverted Q LO read 0 degrees, and loose T and f allowed a
        factor of 4 in the output.
