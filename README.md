@@ -60,7 +60,7 @@ Other figures of the same run, at tt unless named:
 |---|---|
 | Output at 1.3 V differential DC on I | 249.8 mV (224.3 mV at ss_cold) |
 | LO at the quad bases, peak differential, and its edge at the crossing | 0.335 V, 11.1 V/ns (ss_cold 0.346 V, 10.6 V/ns) |
-| Least latch swing per side, either phase, 0.5 to 3.2 GHz | 0.292 V (ss_cold 0.307 V, ff_hot 0.265 V, under the 0.27 V of the plan's budget from 1.52 GHz up) |
+| Least latch swing per side, either phase, 0.5 to 3.2 GHz | 0.292 V (ss_cold 0.307 V, ff_hot 0.265 V, under the 0.27 V floor of the swing budget from 1.52 GHz up) |
 | Baseband pair's least Vds - Vdsat over the LO cycle, 1.0 V and 1.3 V | 0.65 V and 0.51 V (ss_cold 0.35 V and 0.22 V) |
 | Mixer tails' least Vds, 1.0 V and 1.3 V | 0.26 V and 0.18 V (ss_cold 0.18 V and 0.11 V) |
 | Input-referred offset sigma over 30 samples, I and Q mixers | 2.12 mV and 1.71 mV |
