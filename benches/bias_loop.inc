@@ -22,8 +22,10 @@ xlatch latch vbnd 0 0 sg13_hv_nmos w=20u l=1u ng=2 m=24 ad=3p as=6p pd=20.6u ps=
 vfollow follow 0 {vdd-1.0}
 xfollow follow vbnd 0 0 sg13_hv_nmos w=20u l=1u ng=2 m=24 ad=3p as=6p pd=20.6u ps=41.2u
 vinput input 0 {vdd-1.2}
-xpairs input vbnd 0 0 sg13_hv_nmos w=20u l=1u ng=2 m=20 ad=3.8p as=6.8p pd=20.8u ps=41.4u
-xclock input vbnd 0 0 sg13_hv_nmos w=20u l=1u ng=2 m=10 ad=3.8p as=6.8p pd=20.8u ps=41.4u
+* lo_input: the input pair and two limiting stages (3 x 1.0 mA), the clock followers and the
+* limiter reference (3 x 0.5 mA)
+xpairs input vbnd 0 0 sg13_hv_nmos w=20u l=1u ng=2 m=30 ad=3.8p as=6.8p pd=20.8u ps=41.4u
+xclock input vbnd 0 0 sg13_hv_nmos w=20u l=1u ng=2 m=15 ad=3.8p as=6.8p pd=20.8u ps=41.4u
 
 * VBNM tails of both mixers
 * The sources of the baseband pairs sit near 0.5 V with the baseband at common mode.

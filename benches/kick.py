@@ -6,7 +6,7 @@ import numpy as np
 
 # Noise density of a latch output at tt from .noise (5.5 nV/rtHz on 371 ohm, 15 pA/rtHz), over the
 # 50 GHz that 10 ps samples carry: 3.4 uA rms. ngspice breaks its time step at every sample of a
-# noise source, and continuous noise took three quarters of the supply-ramp run, so the noise comes
+# noise source, and continuous noise took about two thirds of the supply-ramp run, so the noise comes
 # in 1 ns bursts every 20 ns. A started counter regenerates on its own between bursts.
 SEED = 1
 SAMPLE_S = 10e-12

@@ -195,8 +195,8 @@ sideband tones, weaker and stronger LO levels, crossed corners and integration s
      - Row ``stability``: the loop is broken at the helper's gate in a bench copy of the bias, a
        replica of the helper keeps the gate's load on the reference node, and .ac gives the phase
        margin. A 5% reference step on the closed loop checks it.
-     - ``bias_loop`` at every corner: 82.3, 82.8 and 82.2 degrees at tt, ss_cold and ff_hot
-       (crossover 46, 50 and 41 MHz), overshoot 0.9%. ``tests/test_bias_loop.py``: passes.
+     - ``bias_loop`` at every corner: 81.9, 82.4 and 81.9 degrees at tt, ss_cold and ff_hot
+       (crossover 45, 49 and 41 MHz), overshoot 1.2%. ``tests/test_bias_loop.py``: passes.
    * - R-2
      - At 1.3 V peak baseband the transistors' third-order sideband was 32.3 dBc at ss_cold,
        because the transfer expands before it clips, and a tanh fit would have hidden it.

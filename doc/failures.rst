@@ -55,7 +55,7 @@ Start-up noise set the pace of the supply ramp
 
 The supply-ramp run took about 28 minutes a corner. ngspice breaks its time step at every sample
 of a noise source, and the start-up noise at the latch output had a sample every 10 ps for the
-whole microsecond, so a 240 ns ramp took 107,000 time points against 27,000 without it. The
+whole microsecond, so a 240 ns ramp took 107,000 time points, against 30,000 with the noise in bursts. The
 noise now comes from ``benches/kick.py`` as a seeded PWL current in 1 ns bursts every 20 ns,
 and the ramp takes about 8 minutes. At ff_hot every lag moved by under 0.3 mV and the largest
 collector to emitter voltage by under 0.1 mV. The phasor bench was already held to its 4 ps step
@@ -138,4 +138,4 @@ the step every 10 ps, which kept ngspice's integration at first order. Capping t
 cured the 0.5 GHz case, and first-order integration (``maxord=1``) the others, but it doubled the
 bench's run time. On the extracted divider every run of the bench (0.5 to 6 GHz, 0 and -6 dBm,
 all three corners) completes at the default order with the 10 ps cap, so ``maxord=1`` was taken
-out again; CI and the records now run the extracted divider alone.
+out again. CI and the records now run only the extracted divider.

@@ -43,7 +43,7 @@ are over 30 fixed-seed samples at tt. The corners are tt (3.0 V, 27 C), ss_cold 
 | Division at 6 GHz input (stretch) | 3.99 to 4.01 | 4.000 | | | `divider` |
 | Division at 0.5 GHz and -6 dBm | 3.99 to 4.01 | 4.000 | 4.000 | 4.000 | `divider` |
 | Divider settling after a 1 us supply ramp (ns) | at most 10 | 0 | 0 | 0 | `ramp` |
-| Phase margin of the bias reference loop (degrees) | at least 45 | 82.3 | 82.8 | 82.2 | `bias_loop` |
+| Phase margin of the bias reference loop (degrees) | at least 45 | 81.9 | 82.4 | 81.9 | `bias_loop` |
 | LO tail current from VBND (mA) | 0.6 to 1.0 | 0.811 | 0.782 | 0.833 | `bias_loop` |
 | Largest npn13G2 collector to emitter voltage (V) | at most 1.5 | 1.22 | 1.31 | 1.14 | `phasor`, `divider`, `ramp` |
 | Sample over hold transconductance of the latch | at least 2 | 2.65 | 2.87 | 2.45 | `latch` |
@@ -51,7 +51,10 @@ are over 30 fixed-seed samples at tt. The corners are tt (3.0 V, 27 C), ss_cold 
 
 The image figure without mismatch is set by the drawn divider's small quadrature error, about
 0.05 degrees, and no longer by numerical noise as on the schematic. The largest collector to
-emitter voltage is seen in the supply ramp at ss_cold. The model rows (`model_image`,
+emitter voltage is seen in the supply ramp at ss_cold. The `bias_loop` figures come from a later
+run of that bench alone (`signoff sim signoff/islquad.toml bias_loop`), after its fixture gained
+the tails of the LO input's second limiting stage and reference. The CI run before that change
+read 0.3 to 0.4 degrees more margin. The model rows (`model_image`,
 `vce_model`) are not built yet and stand in `signoff/pending`.
 
 Other figures of the same run, at tt unless named:
@@ -65,7 +68,7 @@ Other figures of the same run, at tt unless named:
 | Mixer tails' least Vds, 1.0 V and 1.3 V | 0.26 V and 0.18 V (ss_cold 0.18 V and 0.11 V) |
 | Input-referred offset sigma over 30 samples, I and Q mixers | 2.12 mV and 1.71 mV |
 | Q over I gain sigma over 30 samples | 0.032 dB |
-| Bias loop crossover, DC loop gain and overshoot of a 5% reference step | 45.6 MHz, 32.3 dB, 0.9% |
+| Bias loop crossover, DC loop gain and overshoot of a 5% reference step | 44.8 MHz, 32.3 dB, 1.2% |
 | Lag at the end of the supply ramp: S2D unused base, VBND, VBNM, VQB, VBLO, IREF | -3.1, -0.2, -0.5, -16.0, -16.4 and -0.6 mV |
 | Divider area (drawn) | 11,508 um2 |
 
