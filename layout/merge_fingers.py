@@ -1,9 +1,4 @@
 # Finger merge of an extracted netlist
-#
-# Magic extracts each finger of a MOS transistor as a device of its own, and ngspice then evaluates
-# the PSP model once a finger: the extracted divider ran 2.4 times slower than its schematic. Join
-# the fingers that share gate, bulk, width and length and whose source and drain are the same pair
-# of nets into one device with ng fingers, its width and junctions summed. Every other line is kept.
 
 import re
 import sys
@@ -20,6 +15,9 @@ def value(word):
     return float(match[1]) * UNITS.get(match[2], 1.0)
 
 
+# Magic writes each MOS finger as a device of its own, which ran the extracted divider 2.4 times
+# slower than its schematic. Fingers that share gate, bulk, width, length and the pair of source and
+# drain nets become one device with ng fingers, its width and junctions summed.
 def merge(lines):
     """Return the lines with parallel fingers joined, and how many devices went in and came out."""
     devices, order, kept = {}, [], []
