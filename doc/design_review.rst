@@ -212,7 +212,7 @@ sideband tones, weaker and stronger LO levels, crossed corners and integration s
        noise sample), the phasor windows settle for 5 ns after a 12 ns start, and the whole
        circuit simulates the extracted divider with each transistor's fingers merged into one
        device (one device a finger ran 2.4 times slower).
-     - ``.ci/run`` prints the CPU minutes: 124 on 8 cores for the whole run. The ramp at ff_hot moved by under 0.3 mV in every lag
+     - ``.ci/run`` prints the CPU minutes: 119 on 8 cores for the whole run. The ramp at ff_hot moved by under 0.3 mV in every lag
        and 0.0001 V in ``vce_max_v``; two mismatch samples of the phasor bench moved by 0.02 dB
        in image and leakage and 0.001 degree in quadrature.
    * - R-4

@@ -51,10 +51,7 @@ are over 30 fixed-seed samples at tt. The corners are tt (3.0 V, 27 C), ss_cold 
 
 The image figure without mismatch is set by the drawn divider's small quadrature error, about
 0.05 degrees, and no longer by numerical noise as on the schematic. The largest collector to
-emitter voltage is seen in the supply ramp at ss_cold. The `bias_loop` figures come from a later
-run of that bench alone (`signoff sim signoff/islquad.toml bias_loop`), after its fixture gained
-the tails of the LO input's second limiting stage and reference. The CI run before that change
-read 0.3 to 0.4 degrees more margin. The model rows (`model_image`,
+emitter voltage is seen in the supply ramp at ss_cold. The model rows (`model_image`,
 `vce_model`) are not built yet and stand in `signoff/pending`.
 
 Other figures of the same run, at tt unless named:
@@ -167,7 +164,7 @@ extension.
 CI (`.ci/run`) installs its Python packages, builds the layout, the extraction and the bench
 files, runs the tests, runs `signoff run` whole on `signoff/divider.toml` and
 `signoff/islquad.toml`, and prints `signoff/pending` and the time it used. The whole run on a
-clean clone that made the figures above took 23 minutes of wall time and 124 CPU minutes on 8
+clean clone that made the figures above took 22 minutes of wall time and 119 CPU minutes on 8
 cores, within the budget of 150 CPU minutes that keeps a 2-core machine inside CI's 120 minutes.
 The 33 phasor runs (30 of them mismatch samples) take more than half of it, the 19 divider runs and
 the three supply ramps (about 8 minutes each) most of the rest.
