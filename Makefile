@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG = signoff/islquad.toml
 CELLS = $(wildcard cells/*.spice)
-BENCHES = phasor divider ramp divider_alone
+BENCHES = phasor divider ramp divider_alone tone
 SAVES = $(BENCHES:%=build/benches/%.save.inc)
 CORNER ?= tt
 JOBS ?= 3
@@ -52,6 +52,13 @@ build/benches/kick_alone.inc: benches/kick.py
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# Real-number model's self-checking testbench in Icarus
+.PHONY: model-check
+model-check:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/tb_islquad.vvp model/islquad.sv model/tb_islquad.sv
+	vvp -n build/model/tb_islquad.vvp
+
 sim: all
 	signoff sim $(CONFIG) phasor --corner $(CORNER) --samples 0
 
@@ -65,13 +72,52 @@ lo-sweep: all
 
 # Each block's shortest bench at the crossed corners of records/crossings.toml
 crossings: all
-	signoff sim records/crossings.toml latch phasor --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/records/crossings
+	signoff sim records/crossings.toml latch phasor tone --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/records/crossings
 	signoff sim records/crossings.toml divider --corner $(CROSSINGS) --at fin_ghz=0.5,3.2 -j $(JOBS) --out build/records/crossings_divider
 
 # Mismatch samples at both extremes
 mismatch-corners: all
 	signoff sim $(CONFIG) phasor --corner ss_cold --samples 30 -j $(JOBS) --out build/records/mismatch_ss_cold
 	signoff sim $(CONFIG) phasor --corner ff_hot --samples 30 -j $(JOBS) --out build/records/mismatch_ff_hot
+
+# Datasheet plots, each from its own record run; a run is made only where it is missing, so
+# remove its folder under build/records to run it again
+.PHONY: datasheet noise lo-absent
+
+datasheet: doc/division.png doc/mismatch.png doc/ramp.png doc/tone.png
+
+doc/division.png: build/records/datasheet_divider/spec/values.csv doc/plots.py
+	$(PYTHON) doc/plots.py division build/records/datasheet_divider $@
+
+doc/mismatch.png: build/records/datasheet_phasor/spec/values.csv doc/plots.py
+	$(PYTHON) doc/plots.py mismatch build/records/datasheet_phasor $@
+
+doc/ramp.png: build/records/datasheet_ramp/spec/values.csv doc/plots.py
+	$(PYTHON) doc/plots.py ramp build/records/datasheet_ramp $@
+
+doc/tone.png: build/records/datasheet_tone/spec/values.csv doc/plots.py
+	$(PYTHON) doc/plots.py tone build/records/datasheet_tone $@
+
+# Division from 0.5 GHz up to past the top input frequency at each corner
+build/records/datasheet_divider/spec/values.csv: | all
+	signoff sim $(CONFIG) divider --corner tt,ss_cold,ff_hot --at fin_ghz=0.5,1.0,1.52,2.4,3.2,4.0,5.0,6.0,7.0,8.0,10.0,12.0 --at lo_dbm=0 -j $(JOBS) --out build/records/datasheet_divider
+
+build/records/datasheet_phasor/spec/values.csv: | all
+	signoff sim $(CONFIG) phasor --corner tt --samples 30 -j $(JOBS) --out build/records/datasheet_phasor
+
+build/records/datasheet_ramp/spec/values.csv: | all
+	signoff sim $(CONFIG) ramp --corner tt --samples 0 --out build/records/datasheet_ramp
+
+build/records/datasheet_tone/spec/values.csv: | all
+	signoff sim $(CONFIG) tone --corner tt,ss_cold,ff_hot --at peak=0.5,0.8,1.0,1.3 --samples 0 -j $(JOBS) --out build/records/datasheet_tone
+
+# Noise estimate with the divider held, from .noise
+noise: all
+	signoff sim records/datasheet.toml noise --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/records/noise
+
+# Divider and IF output with the LO source at 0 V
+lo-absent: all
+	signoff sim records/datasheet.toml lo_absent --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/records/lo_absent
 
 signoff: all
 	signoff run $(CONFIG)

@@ -28,11 +28,11 @@ xpairs input vbnd 0 0 sg13_hv_nmos w=20u l=1u ng=2 m=30 ad=3.8p as=6.8p pd=20.8u
 xclock input vbnd 0 0 sg13_hv_nmos w=20u l=1u ng=2 m=15 ad=3.8p as=6.8p pd=20.8u ps=41.4u
 
 * VBNM tails of both mixers
-* The sources of the baseband pairs sit near 0.5 V with the baseband at common mode.
-vmixtail mixtail 0 0.5
-xmixtail mixtail vbnm 0 0 sg13_hv_nmos w=60u l=2u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u
-vmixer mixer 0 0.5
-xmixer mixer vbnm 0 0 sg13_hv_nmos w=60u l=2u ng=4 m=39 ad=11.4p as=15.9p pd=61.52u ps=92.12u
+* The sources of the baseband pairs sit near 0.7 V with the baseband at common mode.
+vmixtail mixtail 0 0.7
+xmixtail mixtail vbnm 0 0 sg13_hv_nmos w=600u l=2u ng=40 ad=114p as=159p pd=615u ps=921u
+vmixer mixer 0 0.7
+xmixer mixer vbnm 0 0 sg13_hv_nmos w=600u l=2u ng=40 m=23 ad=114p as=159p pd=615u ps=921u
 
 * VQB load
 * The quad bases couple through 1 pF to the LO followers' outputs, which stand as AC ground here.

@@ -1,10 +1,12 @@
 * islquad phasor bench
 
 * windows: zero, +I, -I, +Q, -Q and the +I peak, each settling then integrating four IF periods
+* Step the baseband in 1 ns. A 200 ps step of 1 V charges the pairs' source capacitance through
+* the quads and dips the IF common mode by 0.5 V, far beyond any band-limited baseband.
 .param window_first=12n
 .param window_step=15.7n
 .param window_settle=5n
-.param edge=200p
+.param edge=1n
 .param common=1.5
 .param half=0.5
 .param peak=0.65

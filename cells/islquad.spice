@@ -12,8 +12,8 @@ xmi BBIP BBIN loip loin IFP IFN vqb vbnm VCC GND mixer
 xmq BBQP BBQN loqp loqn IFP IFN vqb vbnm VCC GND mixer
 
 * summing loads
-xrlp VCC IFP GND rsil w=2u l=35u ; 125 ohm, 2 mA of the four mixer tails sets VCC - 0.25 V
-xrln VCC IFN GND rsil w=2u l=35u ; 125 ohm, as IFP
+xrlp VCC IFP GND rsil w=2u l=70u ; 250 ohm, 1 mA of the four mixer tails sets VCC - 0.25 V
+xrln VCC IFN GND rsil w=2u l=70u ; 250 ohm, as IFP
 
 * bias decoupling to VCC
 xcqb VCC vqb cap_cmim w=20u l=20u ; 0.6 pF holds VQB to VCC at the LO rate

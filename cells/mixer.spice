@@ -3,35 +3,30 @@
 .subckt mixer bbp bbn lop lon outp outn vqb vbnm vcc gnd
 
 * Baseband pair
-xm1 dp bbp sp gnd sg13_hv_nmos w=800u l=0.6u ng=32 ad=152p as=159.5p pd=812.2u ps=862.8u ; W/L near 1,300 keeps Vgs low for tail headroom
-xm2 dn bbn sn gnd sg13_hv_nmos w=800u l=0.6u ng=32 ad=152p as=159.5p pd=812.2u ps=862.8u ; 0.6 um, off the steep part of the Vt roll-off
-xrdeg sp sn gnd rppd w=2u l=9.8u ; 1.3 kohm, tail mismatch offset against linearity
+* At 1.3 V peak the low gate sits 0.85 V above ground, near the pair's threshold at ss_cold, so the
+* pair runs at a low current density and its tails at a lower one still: both stay in saturation
+* there with about 0.12 V across the tail, and the signal current stays at two thirds of the tail.
+xm1 dp bbp sp gnd sg13_hv_nmos w=1600u l=0.6u ng=64 ad=304p as=320p pd=1624u ps=1725u ; W/L near 2,700 keeps Vgs low for tail headroom
+xm2 dn bbn sn gnd sg13_hv_nmos w=1600u l=0.6u ng=64 ad=304p as=320p pd=1624u ps=1725u ; 0.6 um, off the steep part of the Vt roll-off
+xrdeg sp sn gnd rppd w=2u l=24.5u ; 3.2 kohm, 0.33 mA of signal at 1.3 V peak against a 0.5 mA tail
 
 * Split tails
-* Draw each tail as ten separate VBNM units rather than m=10, because
+* Draw each tail as six separate VBNM units rather than m=6, because
 * copies made with m share one gate-length draw and the tail current error
 * appears at the input multiplied by half the degeneration.
-xtp0 sp vbnm gnd gnd sg13_hv_nmos w=60u l=2u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u ; VBNM unit, 100 uA
-xtp1 sp vbnm gnd gnd sg13_hv_nmos w=60u l=2u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u ; VBNM unit, 100 uA
-xtp2 sp vbnm gnd gnd sg13_hv_nmos w=60u l=2u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u ; VBNM unit, 100 uA
-xtp3 sp vbnm gnd gnd sg13_hv_nmos w=60u l=2u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u ; VBNM unit, 100 uA
-xtp4 sp vbnm gnd gnd sg13_hv_nmos w=60u l=2u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u ; VBNM unit, 100 uA
-xtp5 sp vbnm gnd gnd sg13_hv_nmos w=60u l=2u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u ; VBNM unit, 100 uA
-xtp6 sp vbnm gnd gnd sg13_hv_nmos w=60u l=2u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u ; VBNM unit, 100 uA
-xtp7 sp vbnm gnd gnd sg13_hv_nmos w=60u l=2u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u ; VBNM unit, 100 uA
-xtp8 sp vbnm gnd gnd sg13_hv_nmos w=60u l=2u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u ; VBNM unit, 100 uA
-xtp9 sp vbnm gnd gnd sg13_hv_nmos w=60u l=2u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u ; VBNM unit, 100 uA
+xtp0 sp vbnm gnd gnd sg13_hv_nmos w=600u l=2u ng=40 ad=114p as=159p pd=615u ps=921u ; VBNM unit, 83 uA, near weak inversion
+xtp1 sp vbnm gnd gnd sg13_hv_nmos w=600u l=2u ng=40 ad=114p as=159p pd=615u ps=921u ; VBNM unit, 83 uA, near weak inversion
+xtp2 sp vbnm gnd gnd sg13_hv_nmos w=600u l=2u ng=40 ad=114p as=159p pd=615u ps=921u ; VBNM unit, 83 uA, near weak inversion
+xtp3 sp vbnm gnd gnd sg13_hv_nmos w=600u l=2u ng=40 ad=114p as=159p pd=615u ps=921u ; VBNM unit, 83 uA, near weak inversion
+xtp4 sp vbnm gnd gnd sg13_hv_nmos w=600u l=2u ng=40 ad=114p as=159p pd=615u ps=921u ; VBNM unit, 83 uA, near weak inversion
+xtp5 sp vbnm gnd gnd sg13_hv_nmos w=600u l=2u ng=40 ad=114p as=159p pd=615u ps=921u ; VBNM unit, 83 uA, near weak inversion
 
-xtn0 sn vbnm gnd gnd sg13_hv_nmos w=60u l=2u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u ; VBNM unit, 100 uA
-xtn1 sn vbnm gnd gnd sg13_hv_nmos w=60u l=2u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u ; VBNM unit, 100 uA
-xtn2 sn vbnm gnd gnd sg13_hv_nmos w=60u l=2u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u ; VBNM unit, 100 uA
-xtn3 sn vbnm gnd gnd sg13_hv_nmos w=60u l=2u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u ; VBNM unit, 100 uA
-xtn4 sn vbnm gnd gnd sg13_hv_nmos w=60u l=2u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u ; VBNM unit, 100 uA
-xtn5 sn vbnm gnd gnd sg13_hv_nmos w=60u l=2u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u ; VBNM unit, 100 uA
-xtn6 sn vbnm gnd gnd sg13_hv_nmos w=60u l=2u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u ; VBNM unit, 100 uA
-xtn7 sn vbnm gnd gnd sg13_hv_nmos w=60u l=2u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u ; VBNM unit, 100 uA
-xtn8 sn vbnm gnd gnd sg13_hv_nmos w=60u l=2u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u ; VBNM unit, 100 uA
-xtn9 sn vbnm gnd gnd sg13_hv_nmos w=60u l=2u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u ; VBNM unit, 100 uA
+xtn0 sn vbnm gnd gnd sg13_hv_nmos w=600u l=2u ng=40 ad=114p as=159p pd=615u ps=921u ; VBNM unit, 83 uA, near weak inversion
+xtn1 sn vbnm gnd gnd sg13_hv_nmos w=600u l=2u ng=40 ad=114p as=159p pd=615u ps=921u ; VBNM unit, 83 uA, near weak inversion
+xtn2 sn vbnm gnd gnd sg13_hv_nmos w=600u l=2u ng=40 ad=114p as=159p pd=615u ps=921u ; VBNM unit, 83 uA, near weak inversion
+xtn3 sn vbnm gnd gnd sg13_hv_nmos w=600u l=2u ng=40 ad=114p as=159p pd=615u ps=921u ; VBNM unit, 83 uA, near weak inversion
+xtn4 sn vbnm gnd gnd sg13_hv_nmos w=600u l=2u ng=40 ad=114p as=159p pd=615u ps=921u ; VBNM unit, 83 uA, near weak inversion
+xtn5 sn vbnm gnd gnd sg13_hv_nmos w=600u l=2u ng=40 ad=114p as=159p pd=615u ps=921u ; VBNM unit, 83 uA, near weak inversion
 
 * Switching quad
 xq1 outp qbp dp gnd npn13G2 Nx=1 ; smallest base load on the LO divider

@@ -42,8 +42,9 @@ Results
 You run the crossings with ``make crossings``. It runs each block's shortest bench once at each
 crossing, with the divider as extracted from its layout and the other blocks as schematics:
 ``latch`` (the latch pairs), ``divider`` at 0.5 and 3.2 GHz (``lo_input`` and the divider, at
-0 dBm and at the -6 dBm of row ``lo_margin``) and ``phasor`` without mismatch samples (mixers,
-bias and the whole circuit). The runs are left in
+0 dBm and at the -6 dBm of row ``lo_margin``), ``phasor`` without mismatch samples (mixers,
+bias and the whole circuit) and ``tone`` (the mixers' linearity at 1.3 V peak). The runs are
+left in
 ``build/records/crossings`` and ``build/records/crossings_divider``. Every row holds at every
 crossing. The supply current is specified at tt only and is given for information.
 
@@ -59,52 +60,52 @@ crossing. The supply current is specified at tt only and is given for informatio
      - Bench
    * - Output from 1.0 V differential DC on I (mV)
      - at least 50
-     - 164.2
-     - 205.2
-     - 146.5
-     - 228.8
+     - 138.8
+     - 173.9
+     - 124.2
+     - 192.9
      - ``phasor``
    * - Image suppression (dBc)
      - at least 35
-     - 77.6
-     - 72.4
-     - 75.3
-     - 75.4
+     - 62.2
+     - 63.6
+     - 72.3
+     - 63.7
      - ``phasor``
    * - Quadrature error (degrees)
      - at most 0.7
-     - 0.062
-     - 0.044
-     - 0.048
+     - 0.059
+     - 0.043
+     - 0.046
      - 0.058
      - ``phasor``
    * - Supply current, LO running (mA)
      - at most 20 at tt
-     - 15.46
-     - 15.29
-     - 15.08
-     - 15.59
+     - 13.45
+     - 13.31
+     - 13.10
+     - 13.60
      - ``phasor``
    * - Largest npn13G2 collector to emitter voltage (V)
      - at most 1.5
-     - 1.28
-     - 1.10
-     - 1.19
-     - 1.21
+     - 1.33
+     - 1.22
+     - 1.25
+     - 1.42
      - ``phasor``
    * - Baseband pair least Vds - Vdsat at 1.3 V peak (V)
      - 
-     - 0.81
-     - 0.22
-     - 0.31
-     - 0.70
+     - 0.85
+     - 0.23
+     - 0.33
+     - 0.74
      - ``phasor``
    * - Mixer tails least Vds at 1.3 V peak (V)
      - 
      - 0.12
-     - 0.26
-     - 0.14
-     - 0.24
+     - 0.29
+     - 0.13
+     - 0.28
      - ``phasor``
    * - Reference pin voltage (V)
      - 
@@ -113,6 +114,20 @@ crossing. The supply current is specified at tt only and is given for informatio
      - 2.19
      - 1.86
      - ``phasor``
+   * - Third-order sideband, 10 MHz tones at 1.3 V peak (dBc)
+     - at least 45
+     - 49.9
+     - 48.6
+     - 53.6
+     - 53.7
+     - ``tone``
+   * - Wanted sideband at 1.3 V peak (mV)
+     - 
+     - 182.7
+     - 226.9
+     - 162.5
+     - 252.9
+     - ``tone``
    * - Sample over hold transconductance of the latch
      - at least 2
      - 2.91
@@ -151,13 +166,15 @@ crossing. The supply current is specified at tt only and is given for informatio
    * - Largest npn13G2 collector to emitter voltage, divider bench (V)
      - at most 1.5
      - 1.30
-     - 1.10
+     - 1.11
      - 1.21
-     - 1.21
+     - 1.22
      - ``divider``
 
-The baseband pair has the least headroom at ff_hot_2v7, 0.22 V of Vds - Vdsat at 1.3 V peak
-against 0.51 V at tt. The mixer tails have the least at ss_cold_3v3, 0.12 V at 1.3 V peak.
+The baseband pair has the least headroom at ff_hot_2v7, 0.23 V of Vds - Vdsat at 1.3 V peak.
+The mixer tails have the least at ss_cold_3v3, 0.12 V at 1.3 V peak, where they still hold
+their current (the third-order sideband there is 49.9 dBc). The largest collector to emitter
+voltage, 1.42 V at ff_hot_wcs, is seen on the IF VGA input pair at a baseband step.
 
 Mismatch at the extremes
 ------------------------
@@ -179,16 +196,16 @@ rows at both corners. The tt column comes from the whole run of ``.ci/run`` name
      - ff_hot
    * - Image suppression, worst of 30 samples (dBc)
      - at least 35
-     - 45.3 (sample 21)
-     - 45.6 (sample 21)
-     - 45.1 (sample 21)
+     - 49.3 (sample 5)
+     - 49.6 (sample 5)
+     - 49.0 (sample 9)
    * - Carrier leakage before trim, worst of 30 samples (dBc)
      - at least 35
-     - 44.5 (sample 12)
-     - 44.3 (sample 12)
-     - 45.1 (sample 12)
+     - 45.7 (sample 16)
+     - 43.9 (sample 4)
+     - 47.1 (sample 16)
    * - Quadrature error sigma over 30 samples (degrees)
      - at most 0.3
+     - 0.113
      - 0.111
-     - 0.109
-     - 0.116
+     - 0.117

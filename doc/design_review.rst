@@ -25,7 +25,8 @@ First review
      - The lower sideband is wanted: image_dbc = 20 log10(\|P_I + jP_Q\| / \|P_I - jP_Q\|), in the
        measurement and the datasheet alike.
      - ``tests/test_measure.py`` (Q lagging gives over 60 dBc, Q leading under -60 dBc): passes.
-       The LO-swap fault is not built yet and is listed in ``signoff/pending``.
+       The LO-swap fault (``tests/faults/q_lo_swapped.patch``) fails ``image`` on the
+       transistors and ``model_image_suppression`` on the model fitted to them.
    * - DR-2
      - A divider that never starts, or divides by two, read a settling time of 0 ns.
      - Serious
@@ -36,7 +37,7 @@ First review
      - The unused S2D base lagged the supply ramp, raising the LO-side device's Vce and adding an
        input offset.
      - Serious
-     - VBLO = VCC - 0.30 V from 0.59 kohm, both bases on 8 ns time constants (4 kohm with 2 pF,
+     - VBLO = VCC - 0.30 V from 0.71 kohm, both bases on 8 ns time constants (4 kohm with 2 pF,
        0.8 kohm with 10 pF), VQB and VBLO decoupled to VCC.
      - ``ramp`` prints ``s2d_lag_mv`` and ``vce_max_v``: at ss_cold the unused base lags by
        -3.0 mV at the end of the ramp and the largest Vce is 1.31 V (limit 1.5 V).
@@ -201,10 +202,14 @@ sideband tones, weaker and stronger LO levels, crossed corners and integration s
      - At 1.3 V peak baseband the transistors' third-order sideband was 32.3 dBc at ss_cold,
        because the transfer expands before it clips, and a tanh fit would have hidden it.
      - Serious
-     - The model's compression is an odd polynomial fitted to the DC transfer, and the mixer is
-       to be resized so that its tails stay saturated at 1.3 V.
-     - Not built yet: the model, the ``tone`` bench and the mixer resize stand in
-       ``signoff/pending``.
+     - The model's compression is an odd polynomial fitted to the DC transfer at its corner
+       (c3 and c5 of either sign). The mixer pairs run at 0.5 mA a side on tails near weak
+       inversion with 3.2 kohm of degeneration, so the tails stay saturated at ss_cold and 1.3 V
+       gives 0.33 mA of signal current (``doc/linearity.rst``, three recorded attempts).
+     - Project row ``sideband3`` on the ``tone`` bench (10 MHz, 1.3 V peak, every corner): 53.0,
+       49.6 and 48.5 dBc at tt, ss_cold and ff_hot. Stretch row ``model_sideband3`` on the model:
+       57.7, 50.6 and 49.7 dBc. ``tests/test_tone.py`` and ``tests/test_model.py`` (a known
+       cubic term gives its sideband, either sign): pass.
    * - R-3
      - A whole CI run took 167 CPU minutes, more than a 2-core machine can run in 120 minutes.
      - Serious

@@ -139,3 +139,52 @@ cured the 0.5 GHz case, and first-order integration (``maxord=1``) the others, b
 bench's run time. On the extracted divider every run of the bench (0.5 to 6 GHz, 0 and -6 dBm,
 all three corners) completes at the default order with the 10 ps cap, so ``maxord=1`` was taken
 out again. CI and the records now run only the extracted divider.
+
+Mixer transfer expanded at 1.3 V peak
+-------------------------------------
+
+With 1 mA tails of 60/2 um units and 1.3 kohm of degeneration, 1.3 V peak baseband left the low
+side of the pair 0.10 mA at ss_cold and its source at 0.11 V, half the tails' saturation voltage.
+The low tail gave up current, the output from 1.3 V was 1.37 times that from 1.0 V, and the
+third-order sideband was 32.5 dBc. The pairs now run at 0.5 mA a side on tails near weak
+inversion with 3.2 kohm of degeneration (``doc/linearity.rst``), and the sideband is 49.6 dBc at
+ss_cold.
+
+More degeneration alone made it worse
+-------------------------------------
+
+Doubling the degeneration with the tails unchanged kept more current in the low side, so its
+source sat 30 mV lower and its tail went deeper into triode. The quasi-static sideband at ss_cold
+fell from 32.0 to 20.3 dBc. The tails had to come out of triode first.
+
+Wide baseband pair cost image suppression
+-----------------------------------------
+
+A 3200/0.6 um pair kept the tails saturated with the most margin, but the image at tt fell from
+75.4 to 53.3 dBc, with 0.009 dB of Q over I gain error that the first circuit did not have. At
+1600/0.6 um it is 63.0 dBc and the sideband still meets 45 dBc at every corner.
+
+Fast baseband steps pulled the IF common mode down
+--------------------------------------------------
+
+With the resized pairs, the phasor bench's 200 ps steps of 1 V charged the pairs' source
+capacitance through the quads, which dipped IFP by 0.5 V and put 1.46 V across the IF VGA input
+pair at tt. The baseband now steps in 1 ns, which moves no phasor figure (image 62.99 against
+62.84 dBc), and the model bench orders its DC windows so that no pin steps by more than 0.65 V;
+its largest Vce fell from 1.39 to 1.29 V at tt.
+
+Icarus and the model
+--------------------
+
+Icarus 13 returned 1 for ``$isunknown`` of a concatenation of known signals, so the model's
+output stayed NaN after reset. The model tests each signal for X on its own. Icarus also takes a
+``-P`` value that it cannot read with only an error line and an exit code of 0, and keeps the
+default. The model bench fails on any error line, and the tone top prints every parameter, which
+the bench compares with what it passed.
+
+Offset from the chord slope
+---------------------------
+
+The first offset fit divided the zero-input pair current by the chord slope between -0.5 and
++0.5 V, which was 2.5% off on the curved current of a degenerated pair. The offset is now the
+zero crossing of a polynomial through all seven levels.
