@@ -1,6 +1,6 @@
 * islquad phasor bench
 
-* windows: zero, +I, -I, +Q, -Q and the +I peak, each settling then integrating four IF periods
+* windows: zero, +I, -I, +Q, -Q, each settling then integrating four IF periods
 * Step the baseband in 1 ns. A 200 ps step of 1 V charges the pairs' source capacitance through
 * the quads and dips the IF common mode by 0.5 V, far beyond any band-limited baseband.
 .param window_first=12n
@@ -9,7 +9,6 @@
 .param edge=1n
 .param common=1.5
 .param half=0.5
-.param peak=0.65
 
 * supplies and references
 vcc vcc 0 {vdd}
@@ -26,21 +25,17 @@ rlo lo_source lo 50
 vbip bip_source 0 pwl(0 {common}
 + {window_first+window_step} {common} {window_first+window_step+edge} {common+half}
 + {window_first+2*window_step} {common+half} {window_first+2*window_step+edge} {common-half}
-+ {window_first+3*window_step} {common-half} {window_first+3*window_step+edge} {common}
-+ {window_first+5*window_step} {common} {window_first+5*window_step+edge} {common+peak})
++ {window_first+3*window_step} {common-half} {window_first+3*window_step+edge} {common})
 vbin bin_source 0 pwl(0 {common}
 + {window_first+window_step} {common} {window_first+window_step+edge} {common-half}
 + {window_first+2*window_step} {common-half} {window_first+2*window_step+edge} {common+half}
-+ {window_first+3*window_step} {common+half} {window_first+3*window_step+edge} {common}
-+ {window_first+5*window_step} {common} {window_first+5*window_step+edge} {common-peak})
++ {window_first+3*window_step} {common+half} {window_first+3*window_step+edge} {common})
 vbqp bqp_source 0 pwl(0 {common}
 + {window_first+3*window_step} {common} {window_first+3*window_step+edge} {common+half}
-+ {window_first+4*window_step} {common+half} {window_first+4*window_step+edge} {common-half}
-+ {window_first+5*window_step} {common-half} {window_first+5*window_step+edge} {common})
++ {window_first+4*window_step} {common+half} {window_first+4*window_step+edge} {common-half})
 vbqn bqn_source 0 pwl(0 {common}
 + {window_first+3*window_step} {common} {window_first+3*window_step+edge} {common-half}
-+ {window_first+4*window_step} {common-half} {window_first+4*window_step+edge} {common+half}
-+ {window_first+5*window_step} {common+half} {window_first+5*window_step+edge} {common})
++ {window_first+4*window_step} {common-half} {window_first+4*window_step+edge} {common+half})
 rbip bip_source bbip 100
 rbin bin_source bbin 100
 rbqp bqp_source bbqp 100
@@ -60,7 +55,7 @@ xload ifp ifn irefl vccl 0 ifvga_input
 .save v(xdut.xmi.dp) v(xdut.xmi.dn) v(xdut.xmi.sp) v(xdut.xmi.sn)
 .save @n.xdut.xmi.xm1.nsg13_hv_nmos[vdss] @n.xdut.xmi.xm2.nsg13_hv_nmos[vdss]
 
-.tran 2p 107n 0 4p
+.tran 2p 91n 0 4p
 
 .control
 run

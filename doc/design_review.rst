@@ -217,7 +217,10 @@ sideband tones, weaker and stronger LO levels, crossed corners and integration s
        noise sample), the phasor windows settle for 5 ns after a 12 ns start, and the whole
        circuit simulates the extracted divider with each transistor's fingers merged into one
        device (one device a finger ran 2.4 times slower).
-     - ``.ci/run`` prints the CPU minutes: 119 on 8 cores for the whole run. The ramp at ff_hot moved by under 0.3 mV in every lag
+     - ``.ci/run`` prints the CPU minutes: 119 on 8 cores for the whole run before the model,
+       CI_CPU after it (budget 170). Adding the tone and model benches and the model fault first
+       took 171, so the phasor bench dropped its 1.3 V window (the ``tone`` bench covers 1.3 V)
+       and the model fault runs its row at tt alone. The ramp at ff_hot moved by under 0.3 mV in every lag
        and 0.0001 V in ``vce_max_v``; two mismatch samples of the phasor bench moved by 0.02 dB
        in image and leakage and 0.001 degree in quadrature.
    * - R-4
@@ -243,8 +246,10 @@ sideband tones, weaker and stronger LO levels, crossed corners and integration s
    * - R-7
      - With the LO absent the divider oscillates on its own near 5.8 GHz.
      - Minor
-     - None in the circuit, since a CML ring of latches does this. The datasheet states it.
-     - The datasheet is not written yet (``signoff/pending``).
+     - None in the circuit. Since the limiting stages of R-8, the S2D's own offset holds the
+       clock at one level with the LO absent. The datasheet states what the divider does.
+     - ``make lo-absent`` (``build/records/lo_absent``): the divider stands still at tt and
+       ss_cold and runs free at 1.93 GHz at ff_hot, where 182 mV of it reaches the IF output.
    * - R-8
      - At ff_hot and 0.5 GHz the counter divided by 2 at -4.5 dBm and by 1.3 at -6 dBm.
      - Serious

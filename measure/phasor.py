@@ -66,16 +66,14 @@ def figures(time, output, lo_i, lo_q, supply, starts, frequency=signal.F_IF):
     }
 
 
-def headroom(time, drains, sources, saturation, starts, frequency=signal.F_IF):
-    """Least Vds - Vdsat of the baseband pair and least Vds of its tails, in the +I window and the peak window."""
-    found = {}
-    for name, start in zip(("1v0", "1v3"), starts):
-        window = (time >= start) & (time <= start + 4 / frequency)
-        if np.count_nonzero(window) < 2:
-            raise bench.MeasureError("no samples in a headroom window")
-        found[f"pair_headroom_{name}_v"] = min(np.min((drain - source - vdsat)[window]) for drain, source, vdsat in zip(drains, sources, saturation))
-        found[f"tail_vds_{name}_v"] = min(np.min(source[window]) for source in sources)
-    return found
+def headroom(time, drains, sources, saturation, start, stop):
+    """Least Vds - Vdsat of the baseband pair and least Vds of its tails, between start and stop."""
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise bench.MeasureError("no samples in a headroom window")
+    pair = min(np.min((drain - source - vdsat)[window]) for drain, source, vdsat in zip(drains, sources, saturation))
+    tail = min(np.min(source[window]) for source in sources)
+    return pair, tail
 
 
 # Nodes of the bench
@@ -98,13 +96,10 @@ def measure(place):
     time = bench.vector(data, "time")
     difference = lambda pair: bench.vector(data, pair[0]) - bench.vector(data, pair[1])
     result = figures(time, difference(OUTPUT), difference(LO_I), difference(LO_Q), bench.vector(data, SUPPLY), starts)
-    peak = starts[-1] + found["window_step"]
-    try:
-        result["out_1v3_mv"] = 1000 * abs(signal.phasor(time, difference(OUTPUT), peak))
-    except signal.SignalError as error:
-        raise bench.MeasureError(str(error)) from None
     take = lambda names: [bench.vector(data, name) for name in names]
-    result |= headroom(time, take(DRAINS), take(SOURCES), take(SATURATION), [starts[1], peak])
+    pair, tail = headroom(time, take(DRAINS), take(SOURCES), take(SATURATION), starts[1], starts[1] + 4 / signal.F_IF)
+    result["pair_headroom_1v0_v"] = pair
+    result["tail_vds_1v0_v"] = tail
 
     # Print the reference pin's level in the zero window
     try:

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from . import bench, signal
+from . import bench, phasor, signal
 
 OUTPUT = ("v(ifp)", "v(ifn)")
 POINTS_PER_CARRIER = 400
@@ -47,6 +47,13 @@ def measure(place):
     time = bench.vector(data, "time")
     output = bench.vector(data, OUTPUT[0]) - bench.vector(data, OUTPUT[1])
     result = figures(time, output, found["window_first"], found["tone"])
+
+    # Take the I pair's headroom over the tone period, which holds both of its peaks
+    take = lambda names: [bench.vector(data, name) for name in names]
+    stop = found["window_first"] + 1 / found["tone"]
+    pair, tail = phasor.headroom(time, take(phasor.DRAINS), take(phasor.SOURCES), take(phasor.SATURATION), found["window_first"], stop)
+    result["pair_headroom_v"] = pair
+    result["tail_vds_v"] = tail
     worst, where, count = bench.vce_max(data, texts)
     result["vce_max_v"] = worst
     return result, [f"largest collector-emitter voltage at {where}, of {count} npn13G2"]

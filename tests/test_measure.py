@@ -276,18 +276,22 @@ def test_transient_operating_point_fails(tmp_path):
 
 
 def test_headroom_picks_the_least_in_either_order():
+    print("phasor: pair headroom and tail Vds, least of two sides")
     time = axis(60e-9)
-    starts = [10e-9, 40e-9]
     dip = np.where((time > 12e-9) & (time < 13e-9), 0.2, 0.0)
     for first, second in ((dip, 0 * dip), (0 * dip, dip)):
         drains = [np.full_like(time, 1.8) - first, np.full_like(time, 1.8) - second]
         sources = [np.full_like(time, 0.3), np.full_like(time, 0.3) - 0.05 * (time > 40e-9)]
         saturation = [np.full_like(time, 0.4), np.full_like(time, 0.4)]
-        found = phasor.headroom(time, drains, sources, saturation, starts)
-        assert found["pair_headroom_1v0_v"] == pytest.approx(0.9)
-        assert found["pair_headroom_1v3_v"] == pytest.approx(1.1)
-        assert found["tail_vds_1v0_v"] == pytest.approx(0.3)
-        assert found["tail_vds_1v3_v"] == pytest.approx(0.25)
+        assert phasor.headroom(time, drains, sources, saturation, 10e-9, 30e-9) == (pytest.approx(0.9), pytest.approx(0.3))
+        assert phasor.headroom(time, drains, sources, saturation, 40e-9, 60e-9) == (pytest.approx(1.1), pytest.approx(0.25))
+
+
+def test_headroom_outside_the_run_fails():
+    time = axis(20e-9)
+    flat = [np.ones_like(time), np.ones_like(time)]
+    with pytest.raises(bench.MeasureError):
+        phasor.headroom(time, flat, flat, flat, 30e-9, 40e-9)
 
 
 def test_ratio_ignores_divider_edges_after_the_last_lo_edge():

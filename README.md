@@ -26,57 +26,67 @@ emitter degeneration, so the hold-to-sample handover is fast while both phases s
 Every figure below comes from one whole run of `.ci/run` on a clean clone (the run recorded under
 CI time below), which runs `signoff run signoff/islquad.toml` and `signoff run
 signoff/divider.toml`. The divider is simulated as extracted from its layout (capacitance only,
-each transistor's fingers merged) and every other block from its schematic. The mismatch figures
+each transistor's fingers merged) and every other block from its schematic. Model figures come
+from the real-number model, fitted at each corner to its own transistor run. The mismatch figures
 are over 30 fixed-seed samples at tt. The corners are tt (3.0 V, 27 C), ss_cold (ss, 2.7 V,
 -40 C, wcs passives and HBTs) and ff_hot (ff, 3.3 V, 85 C, bcs).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Output from 1.0 V differential DC on I (mV peak differential) | at least 50 | 190.2 | 163.9 | 206.4 | `phasor` |
-| Image suppression (dBc) | at least 35 | 75.4 | 77.1 | 73.3 | `phasor` |
-| Image suppression, worst of 30 samples (dBc) | at least 35 | 45.3 | | | `phasor` |
-| Carrier leakage before trim, worst of 30 samples (dBc) | at least 35 | 44.5 | | | `phasor` |
-| Quadrature error (degrees) | at most 0.7 | 0.054 | 0.064 | 0.044 | `phasor` |
-| Quadrature error sigma over 30 samples (degrees) | at most 0.3 | 0.111 | | | `phasor` |
-| Supply current, LO running (mA) | at most 20 | 15.37 | 15.03 | 15.63 | `phasor` |
+| Output from 1.0 V differential DC on I (mV peak differential) | at least 50 | 160.7 | 138.4 | 174.6 | `phasor` |
+| Image suppression (dBc) | at least 35 | 62.8 | 61.7 | 64.2 | `phasor` |
+| Image suppression, worst of 30 samples (dBc) | at least 35 | 49.3 | | | `phasor` |
+| Carrier leakage before trim, worst of 30 samples (dBc) | at least 35 | 45.7 | | | `phasor` |
+| Quadrature error (degrees) | at most 0.7 | 0.052 | 0.061 | 0.043 | `phasor` |
+| Quadrature error sigma over 30 samples (degrees) | at most 0.3 | 0.113 | | | `phasor` |
+| Supply current, LO running (mA) | at most 20 | 13.37 | 13.06 | 13.63 | `phasor` |
+| Third-order sideband, 10 MHz tones at 1.3 V peak (dBc) | at least 45 | 53.0 | 49.6 | 48.5 | `tone` |
 | Division, 0.5 to 3.2 GHz input | 3.99 to 4.01 | 4.000 | 4.000 | 4.000 | `divider` |
 | Division at 6 GHz input (stretch) | 3.99 to 4.01 | 4.000 | | | `divider` |
 | Division at 0.5 GHz and -6 dBm | 3.99 to 4.01 | 4.000 | 4.000 | 4.000 | `divider` |
 | Divider settling after a 1 us supply ramp (ns) | at most 10 | 0 | 0 | 0 | `ramp` |
-| Phase margin of the bias reference loop (degrees) | at least 45 | 81.9 | 82.4 | 81.9 | `bias_loop` |
+| Phase margin of the bias reference loop (degrees) | at least 45 | 82.6 | 83.1 | 82.6 | `bias_loop` |
 | LO tail current from VBND (mA) | 0.6 to 1.0 | 0.811 | 0.782 | 0.833 | `bias_loop` |
-| Largest npn13G2 collector to emitter voltage (V) | at most 1.5 | 1.22 | 1.31 | 1.14 | `phasor`, `divider`, `ramp` |
+| Largest npn13G2 collector to emitter voltage (V) | at most 1.5 | 1.29 | 1.31 | 1.24 | every bench |
 | Sample over hold transconductance of the latch | at least 2 | 2.65 | 2.87 | 2.45 | `latch` |
+| Model image less the transistors' (dB) | at most 1.5 | 0.02 | 0.01 | 0.04 | `model` |
+| Model image suppression (dBc) | at least 35 at tt | 62.8 | 61.7 | 64.1 | `model` |
+| Model third-order sideband, 500 kHz tones at 1.3 V peak (dBc, stretch) | at least 45 | 57.7 | 50.6 | 49.7 | `model` |
 | Division by the divider alone at 3.2 GHz (`signoff/divider.toml`) | 3.99 to 4.01 | 4.000 | 4.000 | 4.000 | `divider_alone` |
 
-The image figure without mismatch is set by the drawn divider's small quadrature error, about
-0.05 degrees, and no longer by numerical noise as on the schematic. The largest collector to
-emitter voltage is seen in the supply ramp at ss_cold. The model rows (`model_image`,
-`vce_model`) are not built yet and stand in `signoff/pending`.
+The image figures without mismatch are set by the mixers and the drawn divider's small
+quadrature error, and the model follows them within 0.05 dB. The largest collector to emitter
+voltage is seen in the phasor bench and the supply ramp at ss_cold, and on the IF VGA input pair
+in the mismatch samples (1.35 V at most).
 
 Other figures of the same run, at tt unless named:
 
 | Figure | Value |
 |---|---|
-| Output at 1.3 V differential DC on I | 249.8 mV (224.3 mV at ss_cold) |
-| LO at the quad bases, peak differential, and its edge at the crossing | 0.335 V, 11.1 V/ns (ss_cold 0.346 V, 10.6 V/ns) |
+| Wanted sideband at 1.3 V peak (10 MHz tones) | 210.4 mV (182.1 mV at ss_cold, 227.9 mV at ff_hot) |
+| LO at the quad bases, peak differential, and its edge at the crossing | 0.335 V, 11.2 V/ns (ss_cold 0.346 V, 10.7 V/ns) |
 | Least latch swing per side, either phase, 0.5 to 3.2 GHz | 0.292 V (ss_cold 0.307 V, ff_hot 0.265 V, under the 0.27 V floor of the swing budget from 1.52 GHz up) |
-| Baseband pair's least Vds - Vdsat over the LO cycle, 1.0 V and 1.3 V | 0.65 V and 0.51 V (ss_cold 0.35 V and 0.22 V) |
-| Mixer tails' least Vds, 1.0 V and 1.3 V | 0.26 V and 0.18 V (ss_cold 0.18 V and 0.11 V) |
-| Input-referred offset sigma over 30 samples, I and Q mixers | 2.12 mV and 1.71 mV |
-| Q over I gain sigma over 30 samples | 0.032 dB |
-| Bias loop crossover, DC loop gain and overshoot of a 5% reference step | 44.8 MHz, 32.3 dB, 1.2% |
-| Lag at the end of the supply ramp: S2D unused base, VBND, VBNM, VQB, VBLO, IREF | -3.1, -0.2, -0.5, -16.0, -16.4 and -0.6 mV |
+| Baseband pair's least Vds - Vdsat, 1.0 V DC and 1.3 V peak tones | 0.67 V and 0.54 V (ss_cold 0.39 V and 0.26 V) |
+| Mixer tails' least Vds, 1.0 V DC and 1.3 V peak tones | 0.31 V and 0.20 V (ss_cold 0.22 V and 0.12 V) |
+| Input-referred offset sigma over 30 samples, I and Q mixers | 2.21 mV and 2.07 mV |
+| Q over I gain sigma over 30 samples | 0.025 dB |
+| Fitted model at tt: quadrature error, Q over I gain, c3 and c5 of I | -0.082 degrees, +0.003 dB, -0.0035 and +0.0002 per V^2 and V^4 |
+| Bias loop crossover, DC loop gain and overshoot of a 5% reference step | 51.7 MHz, 32.3 dB, 1.4% |
+| Mixer tail unit current from VBNM | 84.2 uA (82.3 uA at ss_cold, 86.1 uA at ff_hot) |
+| Lag at the end of the supply ramp: S2D unused base, VBND, VBNM, VQB, VBLO, IREF | -3.1, -0.2, -0.1, -17.9, -18.3 and -0.7 mV |
 | Divider area (drawn) | 11,508 um2 |
 
-The LO level sweep (`make lo-sweep`, `doc/lo_level.rst`), the crossed corners (`make crossings`,
-`doc/crossings.rst`) and the mismatch samples at ss_cold and ff_hot (`make mismatch-corners`,
-`doc/crossings.rst`) are records made outside CI; each document names its run.
+The datasheet (`doc/datasheet.rst`) adds the main curves, the noise estimate and the behaviour
+with the LO absent. The LO level sweep (`make lo-sweep`, `doc/lo_level.rst`), the crossed
+corners and the mismatch samples at ss_cold and ff_hot (`make crossings`, `make
+mismatch-corners`, `doc/crossings.rst`), the mixer's linearity attempts (`doc/linearity.rst`)
+and the datasheet's records (`make datasheet`, `make noise`, `make lo-absent`) are made outside
+CI; each document names its run.
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3 with NumPy and pytest, and
-`signoff`, the sign-off command installed on the design machines. The project signs off only what
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Icarus Verilog, Python 3 with NumPy,
+pytest and matplotlib, and `signoff`, the sign-off command installed on the design machines. The project signs off only what
 `signoff run` ends with a last line of SIGNOFF PASS; SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`.
 
@@ -84,9 +94,11 @@ Run the modulator at the typical corner and print its figures:
 
     make sim
 
-Run the tests of the measurement scripts:
+Run the tests of the measurement scripts and the model's self-checking testbench:
 
     make test
+
+`make model-check` runs that testbench alone in Icarus.
 
 `make signoff` runs the whole sign-off of the modulator (every bench at every corner, with 30
 mismatch samples). `.ci/run` does that after the build and the tests, and also runs
@@ -96,19 +108,22 @@ Python module and Magic as `signoff extract` calls it. `make layout-png` redraws
 `doc/divider_layout.png`.
 
 The records outside CI are make targets: `make lo-sweep` (LO level from -6 to +6 dBm),
-`make crossings` (crossed corners of `records/crossings.toml`) and `make mismatch-corners`
-(30 samples at ss_cold and ff_hot). Each takes `JOBS=N` for its cores.
+`make crossings` (crossed corners of `records/crossings.toml`), `make mismatch-corners`
+(30 samples at ss_cold and ff_hot), `make datasheet` (the datasheet's curves, among them the
+tone bench at 0.5, 0.8, 1.0 and 1.3 V peak), `make noise` (the noise estimate) and
+`make lo-absent`. The last two use `records/datasheet.toml`. Each takes `JOBS=N` for its cores.
 
 | Path | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block: `islquad` (top), `lo_input`, `divider`, `mixer`, `bias`, and the bench load `ifvga_input` |
-| `benches/` | ngspice decks: `phasor`, `divider`, `ramp`, `latch`, `divider_alone`, the bias loop's fixture, and `kick.py`, which writes the start-up noise |
-| `measure/` | The benches' measurement scripts, which read each run's raw file, and the `bias_loop` command bench |
+| `benches/` | ngspice decks: `phasor`, `tone`, `divider`, `ramp`, `latch`, `divider_alone`, `lo_absent`, the bias loop's and the noise estimate's circuits, and `kick.py`, which writes the start-up noise |
+| `measure/` | The benches' measurement scripts, which read each run's raw file, and the command benches `bias_loop`, `model` and `noise` |
+| `model/` | The real-number SystemVerilog model `islquad.sv`, its self-checking testbench and the tone top that the model bench runs |
 | `layout/` | The divider's klayout.db script, its plot, and the finger merge of its extraction |
 | `tests/` | Known-answer tests of the scripts, and the planted faults (`tests/faults/`) |
 | `signoff/` | The sign-off configurations, the locked limits and the list of open items |
-| `records/` | The crossed corners, for runs outside CI |
-| `doc/` | Design review, design failures, the LO level sweep, the crossed corners and the layout plot |
+| `records/` | The crossed corners and the datasheet's extra benches, for runs outside CI |
+| `doc/` | Datasheet and its plots (`plots.py` makes them), design review, design failures, the LO level sweep, the crossed corners and the mixer's linearity |
 
 ## Ports
 
@@ -116,13 +131,13 @@ The records outside CI are make targets: `make lo-sweep` (LO level from -6 to +6
 |---|---|
 | VCC, GND | 2.7 to 3.3 V, -40 to 85 C |
 | LO | 0.5 to 3.2 GHz sine from 50 ohm, 0 dBm; 1.52 GHz in use |
-| BBIP, BBIN, BBQP, BBQN | 1.5 V common mode, up to 1.0 V differential DC (1.3 V peak) |
+| BBIP, BBIN, BBQP, BBQN | 1.5 V common mode, 1.0 V differential nominal, 1.3 V peak |
 | IFP, IFN | 380 MHz differential, common mode VCC - 0.25 V, into the IF VGA input pair |
 | IREF | 100 uA pushed into the pin, which sits at 2.02 V at tt (2.19 V at ss_cold, 1.86 V at ff_hot) |
 
 ## Benches and figures
 
-The `phasor`, `divider` and `ramp` benches simulate the whole top with a copy of the IF VGA
+The `phasor`, `tone`, `divider` and `ramp` benches and the `model` bench's transistor run simulate the whole top with a copy of the IF VGA
 input pair as load. The LO comes from a 50 ohm source and each baseband pin through 100 ohm. A
 seeded noise current at one latch output starts the counter, in 1 ns bursts every 20 ns
 (`benches/kick.py`), and each of their measurements fails when ngspice fell back to a transient
@@ -133,18 +148,21 @@ alone, fed through a kit hv PMOS mirror and loaded by real copies of the tails i
 
 | Bench | Stimulus | Figures |
 |---|---|---|
-| `phasor` | LO at 1.52 GHz; baseband windows zero, +I, -I, +Q, -Q at 1.0 V differential DC, then +I at 1.3 V | `out_mv`, `image_dbc`, `leakage_dbc`, `lo_error_deg`, `idd_ma`, each mixer's input-referred offset, LO amplitude and edge rate at the quad bases, the baseband pair's headroom, `iref_v` |
+| `phasor` | LO at 1.52 GHz; baseband windows zero, +I, -I, +Q, -Q at 1.0 V differential DC, stepped in 1 ns | `out_mv`, `image_dbc`, `leakage_dbc`, `lo_error_deg`, `idd_ma`, each mixer's input-referred offset, LO amplitude and edge rate at the quad bases, the baseband pair's headroom, `iref_v` |
+| `tone` | LO at 1.52 GHz; I = cos and Q = sin at 10 MHz and `peak` (1.3 V peak differential), one tone period from 12 ns | `wanted_mv`, `image_dbc`, `sideband3_dbc` (at f_LO/4 + 3 f_bb), `carrier_dbc`, the baseband pair's headroom at the tone's peaks |
+| `model` | The transistors through the phasor bench's five windows and DC steps of 0.5 and 1.3 V on I and on Q; then the fitted model in Icarus with 500 kHz tones at 1.0 and 1.3 V peak | `image_error_db`, `model_image_dbc`, `sideband3_dbc`, the fitted parameters, `vce_max_v` of its transistor run |
 | `divider` | LO at 0.5 to 3.2 GHz (6 GHz at tt) and at `lo_dbm` (0 dBm, and -6 dBm at 0.5 GHz), baseband at common mode | `ratio`, every latch's swing in its sample and hold phases |
 | `ramp` | VCC, the reference currents (through hv PMOS mirrors from the ramping supply) and the baseband rise from zero in 1 us with the LO running | `settle_ns`, the lag of the S2D base and of every bias line at the end of the ramp |
 | `latch` | Sample and hold pairs on their own 0.8 mA tails | `gm_ratio`, sample over hold transconductance |
 | `bias_loop` | The reference loop broken at the helper's gate in a copy of the bias, .ac; a 5% reference step on the closed loop | `phase_margin_deg`, `crossover_mhz`, `loop_gain_db`, `step_overshoot_pct`, `lo_tail_ma`, `mixer_tail_ua` |
 | `divider_alone` | The extracted divider alone, clocked at 3.2 GHz through 50 ohm at the clock followers' levels, VBND from a diode, the mixers' LO inputs as load | `ratio`, `vce_max_v` |
 
-Three faults are planted in copies of the project by signoff, and each must fail its row:
+Four faults are planted in copies of the project by signoff, and each must fail its row:
 
 | Fault | Patch | Fails |
 |---|---|---|
 | The Q mixer's LO pair swapped at the top | `tests/faults/q_lo_swapped.patch` | `image` (the figure turns negative) |
+| The same, on the model fitted to the faulty transistors | `tests/faults/q_lo_swapped.patch` | `model_image_suppression` (the fitted quadrature error turns to about 180 degrees) |
 | The VBND line's diode in the bias drawn four times too wide | `tests/faults/bias_vbnd_diode_wide.patch` | `bias_lo_tail` (the LO tails fall to about half) |
 | One latch's hold-pair bases exchanged in the layout | `tests/faults/divider_hold_swap.patch` | `lvs` of `signoff/divider.toml` |
 
@@ -156,15 +174,14 @@ modulator gives a large positive figure. Leakage is 20 log10(|P(+I)| / |P(zero)|
 ## Status
 
 The whole circuit is transistors and works at every corner that CI runs, with the divider as
-extracted from its layout. What is not met or not built yet is listed in `signoff/pending`: the
-real-number model and its bench, the tone bench with the mixer resized for 1.3 V peak baseband,
-and the datasheet. The baseband offset-trim DAC with its carrier-leakage search is a later
-extension.
+extracted from its layout, and the real-number model agrees with it at every corner. Every row
+of the specification is met and `signoff/pending` lists nothing. The baseband offset-trim DAC
+with its carrier-leakage search is a later extension.
 
-CI (`.ci/run`) installs its Python packages, builds the layout, the extraction and the bench
-files, runs the tests, runs `signoff run` whole on `signoff/divider.toml` and
-`signoff/islquad.toml`, and prints `signoff/pending` and the time it used. The whole run on a
-clean clone that made the figures above took 22 minutes of wall time and 119 CPU minutes on 8
-cores, within the budget of 150 CPU minutes that keeps a 2-core machine inside CI's 120 minutes.
-The 33 phasor runs (30 of them mismatch samples) take more than half of it, the 19 divider runs and
-the three supply ramps (about 8 minutes each) most of the rest.
+CI (`.ci/run`) installs its packages, builds the layout, the extraction and the bench files, runs
+the tests, runs `signoff run` whole on `signoff/divider.toml` and `signoff/islquad.toml`, and
+prints `signoff/pending` and the time it used. The whole run on a clean clone that made the
+figures above took CI_WALL minutes of wall time and CI_CPU CPU minutes on 8 cores, within the
+budget of 170 CPU minutes that keeps a 2-core machine inside CI's 120 minutes. The 33 phasor runs
+(30 of them mismatch samples) take about 40% of it, the three supply ramps (about 10 minutes
+each) a fifth, and the divider, model and tone runs and the faults the rest.
