@@ -17,8 +17,8 @@ xmdiode VBND VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=2 ad=3.8p as=6.8p pd=20
 * VBNM line
 * Swap the two geometries against the core, so that both stacks hold one gate drop of each kind
 * and this copy needs no second reference current. The mixer tails run near weak inversion for
-* headroom at 1.3 V peak baseband, so the diode is ten core helpers wide at 83 uA each; one copy
-* into five diodes then holds the unit current within 2.5% across the corners.
+* headroom at 1.3 V peak baseband, so each diode unit is ten core helpers wide and carries 83 uA.
+* One copy into five such diodes holds the unit current within 2.5% across the corners.
 xmcopym VQB IREF VBNM GND sg13_hv_nmos w=20u l=1u ng=2 m=1 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; sets 0.42 mA into the diodes
 xmdiodem VBNM VBNM GND GND sg13_hv_nmos w=600u l=2u ng=40 m=5 ad=114p as=159p pd=615u ps=921u ; mixer tail diode, 0.42 mA
 

@@ -88,9 +88,9 @@ crossing. The supply current is specified at tt only and is given for informatio
      - ``phasor``
    * - Largest npn13G2 collector to emitter voltage (V)
      - at most 1.5
-     - 1.33
+     - 1.31
      - 1.22
-     - 1.25
+     - 1.19
      - 1.42
      - ``phasor``
    * - Baseband pair least Vds - Vdsat at 1.3 V peak (V)
@@ -99,14 +99,14 @@ crossing. The supply current is specified at tt only and is given for informatio
      - 0.23
      - 0.33
      - 0.74
-     - ``phasor``
+     - ``tone``
    * - Mixer tails least Vds at 1.3 V peak (V)
      - 
      - 0.12
      - 0.29
      - 0.13
      - 0.28
-     - ``phasor``
+     - ``tone``
    * - Reference pin voltage (V)
      - 
      - 2.18

@@ -46,7 +46,7 @@ Pins
      - Sine from 50 ohm, 0 dBm (-6 to +6 dBm), 1.52 GHz in use (0.5 to 3.2 GHz divide by four)
    * - BBIP, BBIN
      - Input
-     - I baseband, 1.5 V common mode, up to 1.3 V peak differential, from up to 100 ohm a pin
+     - I baseband, 1.5 V common mode, up to 1.3 V peak differential (100 ohm a pin in every bench)
    * - BBQP, BBQN
      - Input
      - Q baseband, as I
@@ -55,7 +55,7 @@ Pins
      - 380 MHz differential, common mode VCC - 0.25 V, into the IF VGA input pair
    * - IREF
      - Input
-     - 100 uA pushed into the pin, which sits at 2.02 V at tt (2.18 V at ss_cold, 1.86 V at ff_hot)
+     - 100 uA pushed into the pin, which sits at 2.02 V at tt (2.19 V at ss_cold, 1.86 V at ff_hot)
 
 The reference source must deliver 100 uA up to 2.2 V, about 0.5 V below a 2.7 V supply.
 Q lags I: with I = cos and Q = sin the lower sideband, at f_LO/4 - f_bb, is the wanted one.

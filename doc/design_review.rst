@@ -218,7 +218,7 @@ sideband tones, weaker and stronger LO levels, crossed corners and integration s
        circuit simulates the extracted divider with each transistor's fingers merged into one
        device (one device a finger ran 2.4 times slower).
      - ``.ci/run`` prints the CPU minutes: 119 on 8 cores for the whole run before the model,
-       CI_CPU after it (budget 170). Adding the tone and model benches and the model fault first
+       168 after it (budget 170). Adding the tone and model benches and the model fault first
        took 171, so the phasor bench dropped its 1.3 V window (the ``tone`` bench covers 1.3 V)
        and the model fault runs its row at tt alone. The ramp at ff_hot moved by under 0.3 mV in every lag
        and 0.0001 V in ``vce_max_v``; two mismatch samples of the phasor bench moved by 0.02 dB

@@ -188,3 +188,12 @@ Offset from the chord slope
 The first offset fit divided the zero-input pair current by the chord slope between -0.5 and
 +0.5 V, which was 2.5% off on the curved current of a degenerated pair. The offset is now the
 zero crossing of a polynomial through all seven levels.
+
+CI over its CPU budget with the model
+-------------------------------------
+
+The first whole run of ``.ci/run`` with the tone and model benches and the model fault took 171
+CPU minutes, one over the budget of 170. The phasor bench's +I window at 1.3 V fed only printed
+figures, so it was dropped (the ``tone`` bench now prints the pair's headroom at its 1.3 V peaks),
+and the model's own image suppression row runs at tt alone, which its fault reruns. The model
+bench at 5 ps instead of 4 ps saved under 3% and was not kept.

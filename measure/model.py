@@ -21,7 +21,9 @@ TONE_HZ = 500e3
 CARRIER_HZ = LO_HZ / 4
 IMAGE_AMPLITUDE_V = 1.0
 SIDEBAND_AMPLITUDE_V = 1.3
-NOISE_FLOOR_DBC = 60.0
+# Numerical noise alone gave images near 75 dBc on the schematic divider. The drawn divider and the
+# mixers now set them near 62 dBc, which the phasor and tone benches agree on.
+NOISE_FLOOR_DBC = 70.0
 
 # Windows of differential baseband (I, Q) in volts: the phasor bench's five, then the DC transfer
 # Order the DC transfer so that no pin steps by more than 0.65 V, as in the phasor bench, because a

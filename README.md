@@ -181,7 +181,9 @@ with its carrier-leakage search is a later extension.
 CI (`.ci/run`) installs its packages, builds the layout, the extraction and the bench files, runs
 the tests, runs `signoff run` whole on `signoff/divider.toml` and `signoff/islquad.toml`, and
 prints `signoff/pending` and the time it used. The whole run on a clean clone that made the
-figures above took CI_WALL minutes of wall time and CI_CPU CPU minutes on 8 cores, within the
-budget of 170 CPU minutes that keeps a 2-core machine inside CI's 120 minutes. The 33 phasor runs
-(30 of them mismatch samples) take about 40% of it, the three supply ramps (about 10 minutes
-each) a fifth, and the divider, model and tone runs and the faults the rest.
+figures above took 29 minutes of wall time and 168 CPU minutes on 8 cores, within the budget of
+170 CPU minutes that keeps a 2-core machine inside CI's 120 minutes. The margin is small. With
+all 8 cores busy a run costs more CPU time than alone (the ramp at tt took 610 s alone and 691 s
+in that run, the phasor bench at tt 115 s and 129 s). The 33 phasor runs (30 of them mismatch samples) take about
+40% of it, the three supply ramps a fifth, and the divider, model and tone runs and the faults
+the rest.
