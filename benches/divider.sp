@@ -35,10 +35,10 @@ xload ifp ifn irefl vccl 0 ifvga_input
 .save v(xdut.xdiv.m1p) v(xdut.xdiv.m1n) v(xdut.xdiv.s1p) v(xdut.xdiv.s1n)
 .save v(xdut.xdiv.m2p) v(xdut.xdiv.m2n) v(xdut.xdiv.s2p) v(xdut.xdiv.s2n)
 
-* 20 ns to start, then at least eight divider periods
+* 12 ns to start, then at least eight divider periods
 * Cap the step at 10 ps: between the noise bursts a 0.5 GHz run otherwise takes 40 ps steps and
 * stops on a time step too small in the LO input pair.
-.tran 1p {20n+44/fin} 0 {min(0.02/fin, 10p)}
+.tran 1p {12n+44/fin} 0 {min(0.02/fin, 10p)}
 
 .control
 run

@@ -25,8 +25,9 @@ First review
      - The lower sideband is wanted: image_dbc = 20 log10(\|P_I + jP_Q\| / \|P_I - jP_Q\|), in the
        measurement and the datasheet alike.
      - ``tests/test_measure.py`` (Q lagging gives over 60 dBc, Q leading under -60 dBc): passes.
-       The LO-swap fault (``tests/faults/q_lo_swapped.patch``) fails ``image`` on the
-       transistors and ``model_image_suppression`` on the model fitted to them.
+       The LO-swap fault (``tests/faults/q_lo_swapped.patch``) fails
+       ``model_image_suppression``: the model bench's transistor image turns to -53 dBc at tt and
+       the model fitted to it follows.
    * - DR-2
      - A divider that never starts, or divides by two, read a settling time of 0 ns.
      - Serious
@@ -220,7 +221,9 @@ sideband tones, weaker and stronger LO levels, crossed corners and integration s
      - ``.ci/run`` prints the CPU minutes: 119 on 8 cores for the whole run before the model,
        168 after it (budget 170). Adding the tone and model benches and the model fault first
        took 171, so the phasor bench dropped its 1.3 V window (the ``tone`` bench covers 1.3 V)
-       and the model fault runs its row at tt alone. The ramp at ff_hot moved by under 0.3 mV in every lag
+       and the model fault runs its row at tt alone. A later run of the same commit took 172, so
+       the LO-swap fault now fails the model's row alone (one model run in place of three phasor
+       runs) and the divider bench starts counting at 12 ns, as the phasor bench does. The ramp at ff_hot moved by under 0.3 mV in every lag
        and 0.0001 V in ``vce_max_v``; two mismatch samples of the phasor bench moved by 0.02 dB
        in image and leakage and 0.001 degree in quadrature.
    * - R-4

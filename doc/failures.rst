@@ -197,3 +197,10 @@ CPU minutes, one over the budget of 170. The phasor bench's +I window at 1.3 V f
 figures, so it was dropped (the ``tone`` bench now prints the pair's headroom at its 1.3 V peaks),
 and the model's own image suppression row runs at tt alone, which its fault reruns. The model
 bench at 5 ps instead of 4 ps saved under 3% and was not kept.
+
+The same commit took 172 CPU minutes on a second clean clone, so the budget had no margin. The
+LO-swap fault now fails only the model's image row, whose model bench prints the faulty
+transistors' image as well, in place of also rerunning the phasor bench at three corners. The
+divider bench starts counting at 12 ns instead of 20 ns, which moved its ratios by at most
+0.0002 and its least swings by at most 0.2 mV (tt, ss_cold and ff_hot at 0.5 and 3.2 GHz, 0 and
+-6 dBm).

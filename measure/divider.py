@@ -6,7 +6,7 @@ import numpy as np
 
 from . import bench, signal
 
-START = 20e-9
+START = 12e-9
 PERIODS = 8
 
 # Nodes of the bench

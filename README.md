@@ -157,12 +157,11 @@ alone, fed through a kit hv PMOS mirror and loaded by real copies of the tails i
 | `bias_loop` | The reference loop broken at the helper's gate in a copy of the bias, .ac; a 5% reference step on the closed loop | `phase_margin_deg`, `crossover_mhz`, `loop_gain_db`, `step_overshoot_pct`, `lo_tail_ma`, `mixer_tail_ua` |
 | `divider_alone` | The extracted divider alone, clocked at 3.2 GHz through 50 ohm at the clock followers' levels, VBND from a diode, the mixers' LO inputs as load | `ratio`, `vce_max_v` |
 
-Four faults are planted in copies of the project by signoff, and each must fail its row:
+Three faults are planted in copies of the project by signoff, and each must fail its row:
 
 | Fault | Patch | Fails |
 |---|---|---|
-| The Q mixer's LO pair swapped at the top | `tests/faults/q_lo_swapped.patch` | `image` (the figure turns negative) |
-| The same, on the model fitted to the faulty transistors | `tests/faults/q_lo_swapped.patch` | `model_image_suppression` (the fitted quadrature error turns to about 180 degrees) |
+| The Q mixer's LO pair swapped at the top | `tests/faults/q_lo_swapped.patch` | `model_image_suppression`: the model bench's transistor image turns to -53 dBc, and the model fitted to it follows (its quadrature error turns to about 180 degrees) |
 | The VBND line's diode in the bias drawn four times too wide | `tests/faults/bias_vbnd_diode_wide.patch` | `bias_lo_tail` (the LO tails fall to about half) |
 | One latch's hold-pair bases exchanged in the layout | `tests/faults/divider_hold_swap.patch` | `lvs` of `signoff/divider.toml` |
 
