@@ -49,9 +49,9 @@ First review
      - Both phases share one 0.8 mA tail, and the hold pair is weakened by 150 ohm of emitter
        degeneration instead.
      - ``divider`` prints every latch's swing in both phases (``swing_*_v``). With the extracted
-       divider, from 0.5 to 3.2 GHz, the least swing is 0.265 to 0.272 V at ff_hot and 0.307 to
+       divider, from 0.5 to 3.2 GHz, the least swing is 0.264 to 0.272 V at ff_hot and 0.307 to
        0.313 V at ss_cold, and the largest 0.329 V. The wiring capacitance of the layout takes the
-       ff_hot swing up to 5 mV under the window's 0.27 V floor from 1.52 GHz up. No row holds the
+       ff_hot swing up to 6 mV under the window's 0.27 V floor from 1.52 GHz up. No row holds the
        window; the counter divides and ``vce_divider`` holds at every corner.
    * - DR-5
      - The IF VGA input pair kept a full supply while VCC ramped from 0 V.
@@ -63,17 +63,17 @@ First review
      - Serious
      - Circuit faults go into the mixer and the bias, which stay schematic; the layout fault
        patches the layout script.
-     - ``q_lo_swapped`` fails ``image`` and ``bias_vbnd_diode_wide`` fails ``bias_lo_tail`` in
-       ``signoff/islquad.toml``; ``divider_hold_swap`` fails ``lvs`` in ``signoff/divider.toml``.
-       All three are caught.
+     - ``q_lo_swapped`` fails ``model_image_suppression`` and ``bias_vbnd_diode_wide`` fails
+       ``bias_lo_tail`` in ``signoff/islquad.toml``; ``divider_hold_swap`` fails ``lvs`` in
+       ``signoff/divider.toml``. All three are caught.
    * - DR-7
      - At 5 mV offset per path the worst of 30 samples fell below 35 dBc in 5 to 8% of seed sets.
      - Serious
-     - 3.5 mV sigma per mixer: each tail is ten separate 120 um2 units (m would share one draw),
-       1.3 kohm degeneration, quad devices as separate instances.
-     - ``phasor`` prints ``offset_i_mv`` and ``offset_q_mv`` (sigma 2.12 and 1.71 mV over 30
-       samples at tt); ``leakage_mismatch`` worst of 30 samples 44.5 dBc (44.3 dBc at ss_cold and
-       45.1 dBc at ff_hot in ``make mismatch-corners``).
+     - 3.5 mV sigma per mixer: each tail is six separate 1,200 um2 units (m would share one
+       draw), 3.2 kohm degeneration, quad devices as separate instances.
+     - ``phasor`` prints ``offset_i_mv`` and ``offset_q_mv`` (sigma 2.21 and 2.07 mV over 30
+       samples at tt); ``leakage_mismatch`` worst of 30 samples 45.7 dBc (43.9 dBc at ss_cold and
+       47.1 dBc at ff_hot in ``make mismatch-corners``).
    * - DR-8
      - Long-gate tails on one bias line gave a 125 ns time constant, so the divider swing lagged
        the ramp.
@@ -94,9 +94,10 @@ First review
      - Minor
      - VQB = VCC - 0.35 V, and the phasor bench prints the pair's least Vds - Vdsat over the LO
        cycle.
-     - ``phasor`` prints ``pair_headroom_1v0_v`` and ``pair_headroom_1v3_v`` (0.35 and 0.22 V at
-       ss_cold) and the tails' least Vds (0.18 and 0.11 V at ss_cold). At 1.3 V a tail sits below
-       its Vdsat for part of the cycle, which bears on the stretch linearity row.
+     - ``phasor`` prints ``pair_headroom_1v0_v`` at 1.0 V DC and ``tone`` prints
+       ``pair_headroom_v`` at its 1.3 V peaks (0.39 and 0.26 V at ss_cold), with the tails' least
+       Vds (0.22 and 0.12 V at ss_cold). The tails run near weak inversion, so 0.12 V holds them
+       in saturation (R-2).
    * - DR-11
      - The 1 pF coupling into the quad bases left less LO than budgeted.
      - Minor
@@ -219,7 +220,7 @@ sideband tones, weaker and stronger LO levels, crossed corners and integration s
        circuit simulates the extracted divider with each transistor's fingers merged into one
        device (one device a finger ran 2.4 times slower).
      - ``.ci/run`` prints the CPU minutes: 119 on 8 cores for the whole run before the model,
-       168 after it (budget 170). Adding the tone and model benches and the model fault first
+       135 after it (budget 170). Adding the tone and model benches and the model fault first
        took 171, so the phasor bench dropped its 1.3 V window (the ``tone`` bench covers 1.3 V)
        and the model fault runs its row at tt alone. A later run of the same commit took 172, so
        the LO-swap fault now fails the model's row alone (one model run in place of three phasor

@@ -203,4 +203,4 @@ LO-swap fault now fails only the model's image row, whose model bench prints the
 transistors' image as well, in place of also rerunning the phasor bench at three corners. The
 divider bench starts counting at 12 ns instead of 20 ns, which moved its ratios by at most
 0.0002 and its least swings by at most 0.2 mV (tt, ss_cold and ff_hot at 0.5 and 3.2 GHz, 0 and
--6 dBm).
+-6 dBm). The next whole run on a clean clone took 135 CPU minutes.

@@ -65,7 +65,7 @@ Other figures of the same run, at tt unless named:
 |---|---|
 | Wanted sideband at 1.3 V peak (10 MHz tones) | 210.4 mV (182.1 mV at ss_cold, 227.9 mV at ff_hot) |
 | LO at the quad bases, peak differential, and its edge at the crossing | 0.335 V, 11.2 V/ns (ss_cold 0.346 V, 10.7 V/ns) |
-| Least latch swing per side, either phase, 0.5 to 3.2 GHz | 0.292 V (ss_cold 0.307 V, ff_hot 0.265 V, under the 0.27 V floor of the swing budget from 1.52 GHz up) |
+| Least latch swing per side, either phase, 0.5 to 3.2 GHz | 0.292 V (ss_cold 0.307 V, ff_hot 0.264 V, under the 0.27 V floor of the swing budget from 1.52 GHz up) |
 | Baseband pair's least Vds - Vdsat, 1.0 V DC and 1.3 V peak tones | 0.67 V and 0.54 V (ss_cold 0.39 V and 0.26 V) |
 | Mixer tails' least Vds, 1.0 V DC and 1.3 V peak tones | 0.31 V and 0.20 V (ss_cold 0.22 V and 0.12 V) |
 | Input-referred offset sigma over 30 samples, I and Q mixers | 2.21 mV and 2.07 mV |
@@ -180,9 +180,10 @@ with its carrier-leakage search is a later extension.
 CI (`.ci/run`) installs its packages, builds the layout, the extraction and the bench files, runs
 the tests, runs `signoff run` whole on `signoff/divider.toml` and `signoff/islquad.toml`, and
 prints `signoff/pending` and the time it used. The whole run on a clean clone that made the
-figures above took 29 minutes of wall time and 168 CPU minutes on 8 cores, within the budget of
-170 CPU minutes that keeps a 2-core machine inside CI's 120 minutes. The margin is small. With
-all 8 cores busy a run costs more CPU time than alone (the ramp at tt took 610 s alone and 691 s
-in that run, the phasor bench at tt 115 s and 129 s). The 33 phasor runs (30 of them mismatch samples) take about
-40% of it, the three supply ramps a fifth, and the divider, model and tone runs and the faults
-the rest.
+figures above took 25 minutes of wall time and 135 CPU minutes on 8 cores, within the budget of
+170 CPU minutes that keeps a 2-core machine inside CI's 120 minutes. The 33 phasor runs (30 of
+them mismatch samples) take about half of it, the three supply ramps about a quarter, and the
+divider, model and tone runs and the faults the rest. With all 8 cores busy a run costs more
+CPU time than alone (the ramp at tt took 610 s alone and 691 s in an earlier whole run), so two
+whole runs of one commit printed 168 and 172 CPU minutes before the LO-swap fault was aimed at
+the model's row alone.
