@@ -203,7 +203,7 @@ fixed-seed samples at tt.
      - 0.04
      - ``model``, model against extracted divider
    * - Model image suppression (dBc)
-     - at least 35
+     - at least 35 at tt
      - 62.8
      - 61.7
      - 64.1

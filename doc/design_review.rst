@@ -4,7 +4,8 @@ Design review
 The plan of islquad was read against the specification before design, and again later. Each
 finding below names its failing case, its severity, the fix (or why there is none) and the test or
 run that covers it, with that cover's state in this revision. Runs are named as the signoff bench
-and corner that make them; every figure here is from the schematic.
+and corner that make them. Since the divider was drawn, the runs simulate it as extracted from its
+layout and the other blocks as schematics.
 
 First review
 ------------
