@@ -13,31 +13,36 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 all: $(SAVES) build/benches/kick.inc build/benches/kick_alone.inc layout
 
-# Divider layout, drawn from the kit's PCells and its npn13G2 cell
-layout: build/gds/divider.gds
+# Drawn blocks, each from its klayout.db script with the kit's PCells and its npn13G2 cell
+DRAWN = divider
+LAYOUTS = divider
+layout: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/divider.gds: layout/divider.py
+build/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
-	$(KLAYOUT_PYTHON) layout/divider.py $@
+	$(KLAYOUT_PYTHON) $< $@
 
-# Layout plot for the documents
-layout-png: build/gds/divider.gds
-	$(KLAYOUT_PYTHON) layout/plot.py $< doc/divider_layout.png
+# Layout plots for the documents
+layout-png: $(LAYOUTS:%=doc/%_layout.png)
 
-# Divider as Magic extracts it, and the same with each transistor's fingers merged into one
-# device, which the whole-circuit benches simulate at the speed of the schematic
-build/extracted/divider.spice: build/gds/divider.gds cells/divider.spice signoff/divider.toml
-	signoff extract signoff/divider.toml divider
+doc/%_layout.png: build/gds/%.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
-build/extracted/divider_merged.spice: build/extracted/divider.spice layout/merge_fingers.py
+# Each drawn block as Magic extracts it, and the same with each transistor's fingers merged into
+# one device, which the whole-circuit benches simulate at the speed of the schematic
+build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+
+build/extracted/%_merged.spice: build/extracted/%.spice layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py $< $@
 
 # Collector and emitter nodes that each bench keeps for its vce figure, named both as in the
-# schematic and as in the extracted divider
-build/benches/%.save.inc: benches/%.sp $(CELLS) build/extracted/divider_merged.spice measure/netlist.py
+# schematic and as in the extracted blocks
+MERGED = $(DRAWN:%=build/extracted/%_merged.spice)
+build/benches/%.save.inc: benches/%.sp $(CELLS) $(MERGED) measure/netlist.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m measure.netlist $@.schematic $(CELLS) $<
-	$(PYTHON) -m measure.netlist $@.extracted build/extracted/divider_merged.spice $(filter-out cells/divider.spice,$(CELLS)) $<
+	$(PYTHON) -m measure.netlist $@.extracted $(MERGED) $(filter-out $(DRAWN:%=cells/%.spice),$(CELLS)) $<
 	cat $@.schematic $@.extracted > $@
 
 # Start-up noise for the benches that run the divider

@@ -1,4 +1,4 @@
-# Divider layout plot for doc/divider_layout.png, made by make layout-png
+# Layout plot for the documents, made by make layout-png
 
 import os
 import sys
@@ -22,5 +22,9 @@ for properties in view.each_layer():
     if properties.source_layer in (26, 51, 52, 63) or properties.source_datatype not in (0,):
         properties.visible = False
 
-view.save_image(png, 1600, 640)
+# Keep the layout's aspect within a page-wide image
+box = view.cellview(0).cell.dbbox()
+height = int(min(1200, max(320, 1600 * box.height() / box.width())))
+view.zoom_fit()
+view.save_image(png, 1600, height)
 print(f"wrote {png} ({os.path.getsize(png) // 1024} kB), made by make layout-png")
