@@ -2,13 +2,24 @@
 
 .subckt mixer bbp bbn lop lon outp outn vqb vbnm vcc gnd
 
+* Input level shift
+* Lift the gates toward VCC by an eighth of the pin's distance from it, so that the low gate keeps
+* its tail in saturation with the baseband common mode 0.1 V low at 1.3 V peak. The pins then source
+* about 0.13 mA each into the baseband driver. At 4 um width the lift of the two gates differs by
+* about 0.5 mV sigma, against 1.0 mV at 2 um.
+xrsp bbp gp gnd rppd w=4u l=22.6u ; 1.5 kohm, 1.3 kohm at the gate keeps a 1 ns step
+xrsn bbn gn gnd rppd w=4u l=22.6u ; 1.5 kohm, as xrsp
+xrup gp vcc gnd rppd w=4u l=152u ; 9.9 kohm, 0.17 V of lift at 2.7 V, gain 0.86
+xrun gn vcc gnd rppd w=4u l=152u ; 9.9 kohm, as xrup
+
 * Baseband pair
-* At 1.3 V peak the low gate sits 0.85 V above ground, near the pair's threshold at ss_cold, so the
-* pair runs at a low current density and its tails at a lower one still: both stay in saturation
-* there with about 0.12 V across the tail, and the signal current stays at two thirds of the tail.
-xm1 dp bbp sp gnd sg13_hv_nmos w=1600u l=0.6u ng=64 ad=304p as=320p pd=1624u ps=1725u ; W/L near 2,700 keeps Vgs low for tail headroom
-xm2 dn bbn sn gnd sg13_hv_nmos w=1600u l=0.6u ng=64 ad=304p as=320p pd=1624u ps=1725u ; 0.6 um, off the steep part of the Vt roll-off
-xrdeg sp sn gnd rppd w=2u l=24.5u ; 3.2 kohm, 0.33 mA of signal at 1.3 V peak against a 0.5 mA tail
+* At 1.3 V peak with the common mode 0.1 V low, the low gate still sits near 1.0 V at ss_cold, a
+* little above the pair's threshold. The pair runs at a low current density and its tails at a lower
+* one still, so both stay in saturation with about 0.24 V across the tail, and the signal current
+* stays under two thirds of the tail.
+xm1 dp gp sp gnd sg13_hv_nmos w=1600u l=0.6u ng=64 ad=304p as=320p pd=1624u ps=1725u ; W/L near 2,700 keeps Vgs low for tail headroom
+xm2 dn gn sn gnd sg13_hv_nmos w=1600u l=0.6u ng=64 ad=304p as=320p pd=1624u ps=1725u ; 0.6 um, off the steep part of the Vt roll-off
+xrdeg sp sn gnd rppd w=2u l=24.5u ; 3.2 kohm, 0.29 mA of signal at 1.3 V peak against a 0.5 mA tail
 
 * Split tails
 * Draw each tail as six separate VBNM units rather than m=6, because
@@ -35,10 +46,13 @@ xq3 outp qbn dn gnd npn13G2 Nx=1 ; smallest base load on the LO divider
 xq4 outn qbp dn gnd npn13G2 Nx=1 ; smallest base load on the LO divider
 
 * LO coupling
+* Keep the coupling corner well below the LO. At 37 MHz the LO at the quad bases sagged from
+* 0.33 V to 0.21 V within each half period; at 19 MHz it keeps about 0.28 V, and the quads' base
+* current drops only about 5 mV across the resistor.
 xcp lop qbp cap_cmim w=25.5u l=25.5u ; 1 pF
 xcn lon qbn cap_cmim w=25.5u l=25.5u ; 1 pF
-xrbp qbp vqb gnd rppd w=1u l=15u ; 3.9 kohm, 37 MHz corner
-xrbn qbn vqb gnd rppd w=1u l=15u ; 3.9 kohm, 37 MHz corner
+xrbp qbp vqb gnd rppd w=1u l=30u ; 7.8 kohm, 19 MHz corner with 1 pF
+xrbn qbn vqb gnd rppd w=1u l=30u ; 7.8 kohm, as xrbp
 
 * Keep VQB local to VCC, so that LO common mode from one mixer
 * does not reach the other through the shared bias line.
