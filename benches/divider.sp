@@ -32,6 +32,7 @@ xload ifp ifn irefl vccl 0 ifvga_input
 
 .include build/benches/divider.save.inc
 .save v(lo) v(xdut.loip) v(xdut.loin) v(xdut.ckp) v(xdut.ckn)
+.save v(xdut.xlo.basep) v(xdut.xlo.basen) v(xdut.xlo.cref)
 .save v(xdut.xdiv.m1p) v(xdut.xdiv.m1n) v(xdut.xdiv.s1p) v(xdut.xdiv.s1n)
 .save v(xdut.xdiv.m2p) v(xdut.xdiv.m2n) v(xdut.xdiv.s2p) v(xdut.xdiv.s2n)
 

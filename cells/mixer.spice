@@ -46,12 +46,12 @@ xq3 outp qbn dn gnd npn13G2 Nx=1 ; smallest base load on the LO divider
 xq4 outn qbp dn gnd npn13G2 Nx=1 ; smallest base load on the LO divider
 
 * LO coupling
-* Keep the coupling corner well below the LO. At 37 MHz the LO at the quad bases sagged from
-* 0.33 V to 0.21 V within each half period; at 19 MHz it keeps about 0.28 V, and the quads' base
-* current drops only about 5 mV across the resistor.
+* Keep the coupling corner well below the LO. With 3.9 kohm the LO at the quad bases sagged from
+* 0.33 V to 0.21 V within each half period; with 7.8 kohm it keeps 0.24 V of 0.32 V at tt. The quads'
+* own base current now sets most of the droop, and a larger capacitor would slow the followers' edges.
 xcp lop qbp cap_cmim w=25.5u l=25.5u ; 1 pF
 xcn lon qbn cap_cmim w=25.5u l=25.5u ; 1 pF
-xrbp qbp vqb gnd rppd w=1u l=30u ; 7.8 kohm, 19 MHz corner with 1 pF
+xrbp qbp vqb gnd rppd w=1u l=30u ; 7.8 kohm, drops 5 mV of quad base current at tt
 xrbn qbn vqb gnd rppd w=1u l=30u ; 7.8 kohm, as xrbp
 
 * Keep VQB local to VCC, so that LO common mode from one mixer

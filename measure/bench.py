@@ -102,6 +102,19 @@ def vce_max(data, texts):
     return worst, where, len(devices)
 
 
+def vbc_max(data, texts, within):
+    """The largest forward base-collector bias v(b) - v(c) of the npn13G2 devices under an instance path."""
+    devices = [device for device in netlist.terminals(texts) if device[0].startswith(within + ".")]
+    if not devices:
+        raise MeasureError(f"the netlist holds no npn13G2 under {within}")
+    worst, where = -np.inf, None
+    for name, collector, base, _ in devices:
+        value = np.max(vector(data, f"v({base})") - vector(data, f"v({collector})"))
+        if value > worst:
+            worst, where = value, name
+    return worst, where
+
+
 def check_figures(figures):
     for name, value in figures.items():
         if not np.isfinite(value):

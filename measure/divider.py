@@ -13,6 +13,7 @@ PERIODS = 8
 LO = "v(lo)"
 OUTPUT_I = ("v(xdut.loip)", "v(xdut.loin)")
 CLOCK = ("v(xdut.ckp)", "v(xdut.ckn)")
+LO_INPUT = "xdut.xlo"
 LATCHES = {"m1": ("v(xdut.xdiv.m1p)", "v(xdut.xdiv.m1n)"), "s1": ("v(xdut.xdiv.s1p)", "v(xdut.xdiv.s1n)"),
            "m2": ("v(xdut.xdiv.m2p)", "v(xdut.xdiv.m2n)"), "s2": ("v(xdut.xdiv.s2p)", "v(xdut.xdiv.s2n)")}
 # Masters sample while CKN is high, slaves while CKP is high
@@ -59,7 +60,10 @@ def measure(place):
     result["swing_min_v"] = min(value for key, value in result.items() if key.startswith("swing_"))
     worst, where, count = bench.vce_max(data, texts)
     result["vce_max_v"] = worst
-    return result, [f"largest collector-emitter voltage at {where}, of {count} npn13G2"]
+    forward, device = bench.vbc_max(data, texts, LO_INPUT)
+    result["vbc_lo_input_v"] = forward
+    return result, [f"largest collector-emitter voltage at {where}, of {count} npn13G2",
+                    f"largest forward base-collector bias of the LO input at {device}"]
 
 
 if __name__ == "__main__":

@@ -71,6 +71,11 @@ def _instance(words):
 
 def transistors(texts, model="npn13g2"):
     """Return [(instance path, collector node, emitter node)] of every device of the model."""
+    return [(name, collector, emitter) for name, collector, _, emitter in terminals(texts, model)]
+
+
+def terminals(texts, model="npn13g2"):
+    """Return [(instance path, collector node, base node, emitter node)] of every device of the model."""
     top, subcircuits = parse(texts)
     found = []
 
@@ -82,7 +87,7 @@ def transistors(texts, model="npn13g2"):
             if cell == model:
                 if len(resolved) < 3:
                     raise NetlistError(f"{here} has fewer than three nodes")
-                found.append((here, resolved[0], resolved[2]))
+                found.append((here, resolved[0], resolved[1], resolved[2]))
             elif cell in subcircuits:
                 ports, body = subcircuits[cell]
                 if len(ports) != len(resolved):

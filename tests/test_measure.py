@@ -226,6 +226,37 @@ def test_transistors_are_flattened():
     assert found == [("xdut.xp.xq1", "out", "xdut.x1t"), ("xdut.xp.xq2", "xdut.n1", "xdut.x1t")]
 
 
+def test_terminals_keep_the_base():
+    found = netlist.terminals([CELLS, DECK])
+    assert found == [("xdut.xp.xq1", "out", "xdut.xp.inp", "xdut.x1t"), ("xdut.xp.xq2", "xdut.n1", "xdut.xp.inn", "xdut.x1t")]
+
+
+def test_vbc_max_picks_the_worst_in_either_order():
+    time = np.linspace(0, 1e-9, 11)
+    for first, second in ((0.2, 0.35), (0.35, 0.2)):
+        data = {"time": time, "v(out)": np.full(11, 2.0), "v(xdut.n1)": np.full(11, 2.0),
+                "v(xdut.xp.inp)": np.full(11, 2.0 + first), "v(xdut.xp.inn)": np.full(11, 2.0 + second)}
+        worst, where = bench.vbc_max(data, [CELLS, DECK], "xdut")
+        assert worst == pytest.approx(0.35)
+        assert where == ("xdut.xp.xq1" if first > second else "xdut.xp.xq2")
+
+
+def test_vbc_max_reads_base_over_collector_not_the_reverse():
+    time = np.linspace(0, 1e-9, 11)
+    data = {"time": time, "v(out)": np.full(11, 2.0), "v(xdut.n1)": np.full(11, 2.0),
+            "v(xdut.xp.inp)": np.full(11, 1.5), "v(xdut.xp.inn)": np.full(11, 1.6)}
+    worst, _ = bench.vbc_max(data, [CELLS, DECK], "xdut")
+    assert worst == pytest.approx(-0.4)
+
+
+def test_vbc_max_fails_without_devices_or_vectors():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(bench.MeasureError):
+        bench.vbc_max({"time": time}, [CELLS, DECK], "xother")
+    with pytest.raises(bench.MeasureError):
+        bench.vbc_max({"time": time, "v(out)": np.zeros(11)}, [CELLS, DECK], "xdut")
+
+
 def test_netlist_port_count_mismatch_fails():
     with pytest.raises(netlist.NetlistError):
         netlist.transistors([CELLS, "* bench\nxdut vcc out top\n"])
