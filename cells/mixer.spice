@@ -4,13 +4,14 @@
 
 * Input level shift
 * Lift the gates toward VCC by an eighth of the pin's distance from it, so that the low gate keeps
-* its tail in saturation with the baseband common mode 0.1 V low at 1.3 V peak. The pins then source
-* about 0.13 mA each into the baseband driver. At 4 um width the lift of the two gates differs by
-* about 0.5 mV sigma, against 1.0 mV at 2 um.
-xrsp bbp gp gnd rppd w=4u l=22.6u ; 1.5 kohm, 1.3 kohm at the gate keeps a 1 ns step
-xrsn bbn gn gnd rppd w=4u l=22.6u ; 1.5 kohm, as xrsp
-xrup gp vcc gnd rppd w=4u l=152u ; 9.9 kohm, 0.17 V of lift at 2.7 V, gain 0.86
-xrun gn vcc gnd rppd w=4u l=152u ; 9.9 kohm, as xrup
+* its tail in saturation with the baseband common mode 0.1 V low at 1.3 V peak. The network must
+* stay low in impedance: at 1.3 kohm a baseband step took 8 ns to settle into the gate's 1.3 pF.
+* The pins then source about 0.5 mA each into the baseband driver. At 8 um width the lift of the
+* two gates differs by about 0.5 mV sigma.
+xrsp bbp gp gnd rppd w=8u l=11.3u ; 375 ohm, 0.42 kohm at the gate settles in 0.5 ns
+xrsn bbn gn gnd rppd w=8u l=11.3u ; 375 ohm, as xrsp
+xrup gp vcc gnd rppd w=8u l=76u ; 2.5 kohm, 0.17 V of lift at 2.7 V, gain 0.84 from 100 ohm
+xrun gn vcc gnd rppd w=8u l=76u ; 2.5 kohm, as xrup
 
 * Baseband pair
 * At 1.3 V peak with the common mode 0.1 V low, the low gate still sits near 1.0 V at ss_cold, a

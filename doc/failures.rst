@@ -204,3 +204,12 @@ transistors' image as well, in place of also rerunning the phasor bench at three
 divider bench starts counting at 12 ns instead of 20 ns, which moved its ratios by at most
 0.0002 and its least swings by at most 0.2 mV (tt, ss_cold and ff_hot at 0.5 and 3.2 GHz, 0 and
 -6 dBm). The next whole run on a clean clone took 135 CPU minutes.
+
+Third-order sideband at a low baseband common mode
+--------------------------------------------------
+
+With the baseband common mode 0.1 V low, 1.3 V peak tones gave a third-order sideband of
+30.6 dBc at ss_cold (``tone``, ``--at common=1.4``). The low gate at 0.75 V sat at the pair's
+threshold, so its source and its tail's drain fell to 0.05 V, where the tail gives up a fifth of
+its current. A resistive network now lifts each gate toward VCC by an eighth of the pin's
+distance from it, and the sideband is 54.8 dBc there (``doc/linearity.rst``).
