@@ -5,9 +5,7 @@
 * Termination and coupling
 xrterm LO GND GND rppd w=10u l=1.65u ; 50 ohm
 xclo LO basep cap_cmim w=36.5u l=36.5u ; 2 pF, 50 ohm at 1.52 GHz
-xcref basen GND cap_cmim w=81.6u l=81.6u ; 10 pF, AC ground of the unused base
-xcwlo LO GND cparasitic c=15f
-xcwb basep GND cparasitic c=10f
+xcref basen GND cap_cmim w=40.8u l=81.6u m=2 ; 10 pF, AC ground of the unused base, halved for the kit's largest MIM
 
 * Base bias
 * Keep both base time constants equal (8 ns): a lag on the unused base during the supply ramp
@@ -21,13 +19,11 @@ xrbn VBLO basen GND rppd w=2u l=5.9u ; 0.8 kohm with 10 pF
 xqp VCC basep emit GND npn13G2 Nx=1 ; 1 mA peak, near peak fT
 xqn coln basen emit GND npn13G2 Nx=1 ; matched to xqp
 xrln VCC coln GND rppd w=4u l=7.43u ; 500 ohm, 0.5 V swing, 0.25 V each way from the reference
-xcwcn coln GND cparasitic c=10f
 xmtail emit VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=10 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; 1.0 mA
 
 * Limiter reference
 xrref VCC cref GND rppd w=4u l=7.43u ; as xrln, so cref sits at the middle of the coln swing
 xmref cref VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=5 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; 0.5 mA, half the input tail
-xcwref cref GND cparasitic c=10f
 
 * Limiting stages
 * Square the clock before it reaches the latches. A 0.5 GHz sine gave 2.0 V/ns at the clock pairs,
@@ -37,8 +33,6 @@ xqlp limp coln lemit GND npn13G2 Nx=1 ; 1 mA peak, as the input pair
 xqln limn cref lemit GND npn13G2 Nx=1 ; matched to xqlp
 xrllp VCC limp GND rppd w=4u l=3.58u ; 250 ohm, 0.25 V swing
 xrlln VCC limn GND rppd w=4u l=3.58u ; 250 ohm, 0.25 V swing
-xcwlp limp GND cparasitic c=10f
-xcwln limn GND cparasitic c=10f
 * Keep the tail's capacitance off the emitters: the single-ended drive lifts them 0.3 V at each
 * edge, and the charging current overshot the collectors into 0.4 V of forward base-collector bias.
 xriso lemit ltail GND rppd w=4u l=7.43u ; 500 ohm, leaves the tail 0.9 V at ss_cold
@@ -49,8 +43,6 @@ xqsp sqp limn semit GND npn13G2 Nx=1 ; 1 mA peak, as the input pair
 xqsn sqn limp semit GND npn13G2 Nx=1 ; matched to xqsp
 xrlsp VCC sqp GND rppd w=4u l=3.58u ; 250 ohm, 0.25 V swing
 xrlsn VCC sqn GND rppd w=4u l=3.58u ; 250 ohm, 0.25 V swing
-xcwsp sqp GND cparasitic c=10f
-xcwsn sqn GND cparasitic c=10f
 xmstail semit VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=10 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; 1.0 mA
 
 * Clock followers
@@ -58,7 +50,5 @@ xqfp VCC sqn CKP GND npn13G2 Nx=1 ; 0.5 mA into four latch clock pairs
 xqfn VCC sqp CKN GND npn13G2 Nx=1 ; 0.5 mA into four latch clock pairs
 xmfp CKP VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=5 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; 0.5 mA
 xmfn CKN VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=5 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; 0.5 mA
-xcwkp CKP GND cparasitic c=20f
-xcwkn CKN GND cparasitic c=20f
 
 .ends lo_input
