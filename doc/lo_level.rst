@@ -36,6 +36,53 @@ With one limiting stage the edge at ff_hot was 2.8 V/ns at -6 dBm, and the count
 (see ``doc/failures.rst``). The row ``lo_margin`` of ``signoff/islquad.toml`` holds the division
 at 0.5 GHz and -6 dBm at every corner.
 
+Drawn block
+-----------
+
+The LO input is drawn by ``layout/lo_input.py`` (``doc/lo_input_layout.png``, 17,001 um2). The
+input pair, the two limiting stages and the clock followers stand in four rows, mirrored about
+one vertical axis. In every stage the device that takes the left output of the stage below is
+placed on the left, so each output rises straight into the next row and CKP and CKN leave the
+top edge on Metal3 at -1 and +1 um from the axis, where the drawn divider takes its clock. Each
+1.0 mA tail is split into two halves at the ends of its row. The 10 pF capacitor stands beside
+the unused base in two halves of 40.8 by 81.6 um, because the kit allows at most 5625 um2 in one
+MIM. The 2 pF coupling capacitor and the 50 ohm termination sit at the LO pin on the right edge.
+
+``signoff/lo_input.toml`` checks the drawn block (DRC, LVS and capacitance extraction) and runs
+the ``lo_input_alone`` bench on it. The bench feeds the extracted LO input a 0.5 GHz sine at
+-6 dBm from 50 ohm, takes VBND and VBLO from the bias block on 100 uA, and loads the clock with
+the extracted divider, whose LO outputs drive both mixers. The row ``lo_input_alone`` holds the
+least differential clock edge (CKP - CKN at its zero crossings, rising and falling) at 5.0 V/ns.
+That floor is 1.8 times the 2.8 V/ns at which the counter raced through, and below the 5.7 and
+6.8 V/ns at which it divided. The table gives the figures of ``signoff run signoff/lo_input.toml``
+on the extracted LO input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising edge (V/ns)
+     - Falling edge (V/ns)
+     - Largest Vce of the bench (V)
+   * - tt
+     - 7.94
+     - 7.71
+     - 1.20
+   * - ss_cold
+     - 9.50
+     - 9.46
+     - 1.28
+   * - ff_hot
+     - 6.33
+     - 6.06
+     - 1.12
+
+The edges under Clock edges were read on the schematic divider. The extracted divider's clock
+wiring brings the least edge at ff_hot from 6.8 down to 6.1 V/ns, while the layout of the LO
+input itself costs little: with its schematic in the same bench
+(``signoff sim signoff/lo_input.toml lo_input_alone --schematic``) the least edges are 7.75, 9.46
+and 6.11 V/ns at tt, ss_cold and ff_hot.
+
 Forward base-collector bias
 ---------------------------
 

@@ -102,10 +102,11 @@ Run the tests of the measurement scripts and the model's self-checking testbench
 
 `make signoff` runs the whole sign-off of the modulator (every bench at every corner, with 30
 mismatch samples). `.ci/run` does that after the build and the tests, and also runs
-`signoff/divider.toml`, which checks the drawn divider (DRC, LVS, extraction) and runs it alone.
-`make all` draws the divider (`build/gds/divider.gds`) and extracts it, so it needs KLayout's
-Python module and Magic as `signoff extract` calls it. `make layout-png` redraws
-`doc/divider_layout.png`.
+`signoff/divider.toml` and `signoff/lo_input.toml`, which check the drawn divider and LO input
+(DRC, LVS, extraction) and run each alone. `make all` draws both (`build/gds/divider.gds`,
+`build/gds/lo_input.gds`) and extracts the divider, so it needs KLayout's Python module and Magic
+as `signoff extract` calls it. `make layout-png` redraws `doc/divider_layout.png` and
+`doc/lo_input_layout.png`.
 
 The records outside CI are make targets: `make lo-sweep` (LO level from -6 to +6 dBm),
 `make crossings` (crossed corners of `records/crossings.toml`), `make mismatch-corners`
@@ -116,10 +117,10 @@ tone bench at 0.5, 0.8, 1.0 and 1.3 V peak), `make noise` (the noise estimate) a
 | Path | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block: `islquad` (top), `lo_input`, `divider`, `mixer`, `bias`, and the bench load `ifvga_input` |
-| `benches/` | ngspice decks: `phasor`, `tone`, `divider`, `ramp`, `latch`, `divider_alone`, `lo_absent`, the bias loop's and the noise estimate's circuits, and `kick.py`, which writes the start-up noise |
+| `benches/` | ngspice decks: `phasor`, `tone`, `divider`, `ramp`, `latch`, `divider_alone`, `lo_input_alone`, `lo_absent`, the bias loop's and the noise estimate's circuits, and `kick.py`, which writes the start-up noise |
 | `measure/` | The benches' measurement scripts, which read each run's raw file, and the command benches `bias_loop`, `model` and `noise` |
 | `model/` | The real-number SystemVerilog model `islquad.sv`, its self-checking testbench and the tone top that the model bench runs |
-| `layout/` | The divider's klayout.db script, its plot, and the finger merge of its extraction |
+| `layout/` | The klayout.db scripts of the divider and the LO input, their plot, and the finger merge of an extraction |
 | `tests/` | Known-answer tests of the scripts, and the planted faults (`tests/faults/`) |
 | `signoff/` | The sign-off configurations, the locked limits and the list of open items |
 | `records/` | The crossed corners and the datasheet's extra benches, for runs outside CI |
@@ -156,14 +157,16 @@ alone, fed through a kit hv PMOS mirror and loaded by real copies of the tails i
 | `latch` | Sample and hold pairs on their own 0.8 mA tails | `gm_ratio`, sample over hold transconductance |
 | `bias_loop` | The reference loop broken at the helper's gate in a copy of the bias, .ac; a 5% reference step on the closed loop | `phase_margin_deg`, `crossover_mhz`, `loop_gain_db`, `step_overshoot_pct`, `lo_tail_ma`, `mixer_tail_ua` |
 | `divider_alone` | The extracted divider alone, clocked at 3.2 GHz through 50 ohm at the clock followers' levels, VBND from a diode, the mixers' LO inputs as load | `ratio`, `vce_max_v` |
+| `lo_input_alone` | The extracted LO input alone, a 0.5 GHz sine at -6 dBm from 50 ohm, VBND and VBLO from the bias block on 100 uA, the extracted divider and both mixers as load | `edge_v_per_ns`, the least of `edge_rise_v_per_ns` and `edge_fall_v_per_ns` (CKP - CKN at its zero crossings), `vce_max_v` |
 
-Three faults are planted in copies of the project by signoff, and each must fail its row:
+Four faults are planted in copies of the project by signoff, and each must fail its row:
 
 | Fault | Patch | Fails |
 |---|---|---|
 | The Q mixer's LO pair swapped at the top | `tests/faults/q_lo_swapped.patch` | `model_image_suppression`: the model bench's transistor image turns to -53 dBc, and the model fitted to it follows (its quadrature error turns to about 180 degrees) |
 | The VBND line's diode in the bias drawn four times too wide | `tests/faults/bias_vbnd_diode_wide.patch` | `bias_lo_tail` (the LO tails fall to about half) |
 | One latch's hold-pair bases exchanged in the layout | `tests/faults/divider_hold_swap.patch` | `lvs` of `signoff/divider.toml` |
+| The LO input's first limiting stage with its outputs crossed into the second in the layout | `tests/faults/lo_input_limiter_crossed.patch` | `lvs` of `signoff/lo_input.toml` |
 
 A phasor is (2/T) times the integral of v(IFP) - v(IFN) times exp(-j w t) over four IF periods,
 with t counted from the LO source. With P_I = (P(+I) - P(-I))/2 and P_Q alike, the image figure is
@@ -178,8 +181,10 @@ of the specification is met and `signoff/pending` lists nothing. The baseband of
 with its carrier-leakage search is a later extension.
 
 CI (`.ci/run`) installs its packages, builds the layout, the extraction and the bench files, runs
-the tests, runs `signoff run` whole on `signoff/divider.toml` and `signoff/islquad.toml`, and
-prints `signoff/pending` and the time it used. The whole run on a clean clone that made the
+the tests, runs `signoff run` whole on every configuration in `signoff/` (`divider.toml`,
+`islquad.toml` and `lo_input.toml`), and prints `signoff/pending` and the time it used. The
+configuration `signoff/lo_input.toml` was added after the whole run below. A run of it alone
+with `-j 2` took 2 minutes of wall time and about 3 CPU minutes. The whole run on a clean clone that made the
 figures above took 25 minutes of wall time and 135 CPU minutes on 8 cores, within the budget of
 170 CPU minutes that keeps a 2-core machine inside CI's 120 minutes. The 33 phasor runs (30 of
 them mismatch samples) take about half of it, the three supply ramps about a quarter, and the
