@@ -40,13 +40,14 @@ Results
 -------
 
 You run the crossings with ``make crossings``. It runs each block's shortest bench once at each
-crossing, with the divider as extracted from its layout and the other blocks as schematics:
+crossing, with the drawn blocks as extracted from their layouts and the other blocks as schematics:
 ``latch`` (the latch pairs), ``divider`` at 0.5 and 3.2 GHz (``lo_input`` and the divider, at
 0 dBm and at the -6 dBm of row ``lo_margin``), ``phasor`` without mismatch samples (mixers,
 bias and the whole circuit) and ``tone`` (the mixers' linearity at 1.3 V peak). The runs are
 left in
 ``build/records/crossings`` and ``build/records/crossings_divider``. Every row holds at every
-crossing. The supply current is specified at tt only and is given for information.
+crossing. The supply current is specified at tt only and is given for information. The figures
+below were made while the divider was the only drawn block.
 
 .. list-table::
    :header-rows: 1
@@ -180,9 +181,10 @@ Mismatch at the extremes
 ------------------------
 
 The mismatch rows are specified at tt. You run the same 30 fixed-seed samples of the ``phasor``
-bench at ss_cold and at ff_hot with ``make mismatch-corners``, with the divider as extracted from
-its layout and the other blocks as schematics, which leaves its runs in
-``build/records/mismatch_ss_cold`` and ``build/records/mismatch_ff_hot``. Every sample holds its
+bench at ss_cold and at ff_hot with ``make mismatch-corners``, with the drawn blocks as extracted
+from their layouts and the other blocks as schematics, which leaves its runs in
+``build/records/mismatch_ss_cold`` and ``build/records/mismatch_ff_hot``. The figures below were
+made while the divider was the only drawn block. Every sample holds its
 rows at both corners. The tt column comes from the whole run of ``.ci/run`` named in
 ``README.md``, on the same netlists.
 

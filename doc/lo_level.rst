@@ -96,12 +96,12 @@ junction at -40 C conducts nothing at that bias.
 Sweep
 -----
 
-You run the sweep with ``make lo-sweep``. It runs the ``divider`` bench with the divider as
-extracted from its layout and the other blocks as schematics, as CI does, at tt, ss_cold and
+You run the sweep with ``make lo-sweep``. It runs the ``divider`` bench with the drawn blocks as
+extracted from their layouts and the other blocks as schematics, as CI does, at tt, ss_cold and
 ff_hot, at 0.5, 1.0, 1.52, 2.4 and 3.2 GHz and at -6, 0 and +6 dBm (the deck parameter
 ``lo_dbm``), and leaves its runs in ``build/records/lo_sweep``. Every one of the 45
 points divides by four. The table gives the division ratio and the largest npn13G2 collector to
-emitter voltage of the bench.
+emitter voltage of the bench, from a sweep made while the divider was the only drawn block.
 
 .. list-table::
    :header-rows: 1

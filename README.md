@@ -104,7 +104,7 @@ Run the tests of the measurement scripts and the model's self-checking testbench
 mismatch samples). `.ci/run` does that after the build and the tests, and also runs
 `signoff/divider.toml` and `signoff/lo_input.toml`, which check the drawn divider and LO input
 (DRC, LVS, extraction) and run each alone. `make all` draws both (`build/gds/divider.gds`,
-`build/gds/lo_input.gds`) and extracts the divider, so it needs KLayout's Python module and Magic
+`build/gds/lo_input.gds`) and extracts them, so it needs KLayout's Python module and Magic
 as `signoff extract` calls it. `make layout-png` redraws `doc/divider_layout.png` and
 `doc/lo_input_layout.png`.
 
