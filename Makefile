@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG = signoff/islquad.toml
 CELLS = $(wildcard cells/*.spice)
-BENCHES = phasor divider ramp divider_alone tone
+BENCHES = phasor divider ramp divider_alone tone lo_input_alone
 SAVES = $(BENCHES:%=build/benches/%.save.inc)
 CORNER ?= tt
 JOBS ?= 3
@@ -14,8 +14,8 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 all: $(SAVES) build/benches/kick.inc build/benches/kick_alone.inc layout
 
 # Drawn blocks, each from its klayout.db script with the kit's PCells and its npn13G2 cell
-DRAWN = divider
-LAYOUTS = divider
+DRAWN = divider lo_input
+LAYOUTS = divider lo_input
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py
