@@ -33,6 +33,7 @@ doc/%_layout.png: build/gds/%.gds layout/plot.py
 build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $*
 
+.SECONDARY: $(LAYOUTS:%=build/extracted/%.spice)
 build/extracted/%_merged.spice: build/extracted/%.spice layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py $< $@
 

@@ -53,6 +53,11 @@ def measure(place):
     difference = lambda pair: bench.vector(data, pair[0]) - bench.vector(data, pair[1])
     result = {"ratio": ratio(time, bench.vector(data, LO), difference(OUTPUT_I))}
     clock = difference(CLOCK)
+    try:
+        rise, fall = signal.edges(time, clock, START)
+    except signal.SignalError as error:
+        raise bench.MeasureError(str(error)) from None
+    result["clock_edge_vns"] = min(rise, fall) * 1e-9
     for name, pair in LATCHES.items():
         sample, hold = phase_swings(time, clock, difference(pair), START, SAMPLES_ON_HIGH[name])
         result[f"swing_{name}_sample_v"] = sample

@@ -40,6 +40,16 @@ def slopes(time, value, crossings):
     return (value[index + 1] - value[index]) / (time[index + 1] - time[index])
 
 
+def edges(time, value, start, crossings=4):
+    """Least slope of value's rising zero crossings and of its falling ones after start, both positive."""
+    up = rising(time, value, 0.0, start)
+    down = rising(time, -value, 0.0, start)
+    if min(len(up), len(down)) < crossings:
+        raise SignalError(f"the signal crosses zero {len(up)} times rising and {len(down)} times falling "
+                          f"after {start * 1e9:g} ns, {crossings} of each needed")
+    return float(np.min(slopes(time, value, up))), float(np.min(-slopes(time, value, down)))
+
+
 def delay_after(first, second):
     """Mean delay from each time of first to the next time of second; first times with no later second are dropped."""
     index = np.searchsorted(second, first, side="right")
