@@ -1,7 +1,8 @@
-"""What every bench's measurement shares: the run folder, its netlist, its raw file and the collector-emitter check."""
+"""What every bench's measurement shares: run folder, netlist, raw file, collector-emitter check and ngspice runs."""
 
 import os
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -100,6 +101,44 @@ def vce_max(data, texts):
         if value > worst:
             worst, where = value, name
     return worst, where, len(devices)
+
+
+# ngspice's words for a run whose results are worthless
+FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|"
+                    r"unable to open|no such vector|undefined parameter|too (few|many) parameters", re.I | re.M)
+
+
+def simulate(place, name, body):
+    """Run one deck in the run folder; fail on any ngspice error."""
+    path = os.path.join(place, f"{name}.sp")
+    log = os.path.join(place, f"{name}.log")
+    with open(path, "w") as file:
+        file.write(body)
+    with open(log, "w") as file:
+        done = subprocess.run(["ngspice", "-b", path], cwd=place, stdout=file, stderr=subprocess.STDOUT)
+    with open(log, errors="replace") as file:
+        text = file.read()
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice stopped with code {done.returncode} on {name}.sp")
+    found = FAILED.search(text)
+    if found:
+        raise MeasureError(f"ngspice on {name}.sp: {found.group(0).strip()}")
+    if FALLBACK.search(text):
+        raise MeasureError(f"the operating point of {name}.sp did not converge")
+
+
+def deck(title, header, includes, lines, control):
+    body = [f"* {title}", f".include {header}", *(f".include {path}" for path in includes), *lines,
+            ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
+def inputs():
+    """The kit header and the cells' netlist that signoff hands the command."""
+    header, cells = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    if not header or not cells or not os.path.exists(header) or not os.path.exists(cells):
+        raise MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST names no file")
+    return header, cells
 
 
 def check_figures(figures):

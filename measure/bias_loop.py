@@ -1,8 +1,6 @@
 """Loop gain, step response and tail currents of the bias reference loop."""
 
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
@@ -18,10 +16,6 @@ FOLLOWER = "xmhelp"
 REFERENCE = "iref"
 FOLLOWER_GATE = "follower_gate"
 RAILS = {"0", "gnd", "vcc"}
-
-# ngspice's words for a run whose results are worthless
-FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|"
-                    r"unable to open|no such vector|undefined parameter|too (few|many) parameters", re.I | re.M)
 
 
 def subcircuit(text, name):
@@ -70,31 +64,6 @@ def open_copy(text, cell="bias", opened="bias_open"):
     return "\n".join(lines + copies + [f".ends {opened}"]) + "\n"
 
 
-def simulate(place, name, body):
-    """Run one deck in the run folder; fail on any ngspice error."""
-    deck = os.path.join(place, f"{name}.sp")
-    log = os.path.join(place, f"{name}.log")
-    with open(deck, "w") as file:
-        file.write(body)
-    with open(log, "w") as file:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=place, stdout=file, stderr=subprocess.STDOUT)
-    with open(log, errors="replace") as file:
-        text = file.read()
-    if done.returncode != 0:
-        raise bench.MeasureError(f"ngspice stopped with code {done.returncode} on {name}.sp")
-    found = FAILED.search(text)
-    if found:
-        raise bench.MeasureError(f"ngspice on {name}.sp: {found.group(0).strip()}")
-    if bench.FALLBACK.search(text):
-        raise bench.MeasureError(f"the operating point of {name}.sp did not converge")
-
-
-def deck(title, header, includes, lines, control):
-    body = [f"* {title}", f".include {header}", *(f".include {path}" for path in includes), *lines,
-            ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
-    return "\n".join(body) + "\n"
-
-
 def operating_point(path):
     names, table = loop.read_table(path)
     if len(table) != 1:
@@ -114,19 +83,19 @@ def measure(place, header, cells):
 
     # Close the loop: operating point, tail currents, reference step
     print("# bias_loop: closed loop, operating point and reference step", flush=True)
-    simulate(place, "closed", deck("Bias loop closed", header, [cells, circuit],
-                                   [f"xbias {REFERENCE} vbnd vbnm vqb vblo vcc 0 bias"],
-                                   ["op", "wrdata closed_op.txt v(iref) v(vbnd) v(vbnm) i(vlotail) i(vmixtail)",
-                                    f"tran 10p {STOP:g} 0 20p", "wrdata step.txt v(xbias.core)"]))
+    bench.simulate(place, "closed", bench.deck("Bias loop closed", header, [cells, circuit],
+                                               [f"xbias {REFERENCE} vbnd vbnm vqb vblo vcc 0 bias"],
+                                               ["op", "wrdata closed_op.txt v(iref) v(vbnd) v(vbnm) i(vlotail) i(vmixtail)",
+                                                f"tran 10p {STOP:g} 0 20p", "wrdata step.txt v(xbias.core)"]))
     closed = operating_point(os.path.join(place, "closed_op.txt"))
 
     # Break the loop at the follower's gate, driven at the closed loop's own level
     print("# bias_loop: loop broken at the follower's gate, ac sweep", flush=True)
-    simulate(place, "open", deck("Bias loop broken at the follower gate", header, [cells, opened, circuit],
-                                 [f"xbias {REFERENCE} vbnd vbnm vqb vblo vcc 0 {FOLLOWER_GATE} bias_open",
-                                  f"vtest {FOLLOWER_GATE} 0 dc {closed['v(iref)']:.10e} ac 1"],
-                                 ["op", "wrdata open_op.txt v(iref)", f"ac {SWEEP}",
-                                  f"let loop_gain = -v({REFERENCE})/v({FOLLOWER_GATE})", "wrdata loop.txt loop_gain"]))
+    bench.simulate(place, "open", bench.deck("Bias loop broken at the follower gate", header, [cells, opened, circuit],
+                                             [f"xbias {REFERENCE} vbnd vbnm vqb vblo vcc 0 {FOLLOWER_GATE} bias_open",
+                                              f"vtest {FOLLOWER_GATE} 0 dc {closed['v(iref)']:.10e} ac 1"],
+                                             ["op", "wrdata open_op.txt v(iref)", f"ac {SWEEP}",
+                                              f"let loop_gain = -v({REFERENCE})/v({FOLLOWER_GATE})", "wrdata loop.txt loop_gain"]))
     offset = operating_point(os.path.join(place, "open_op.txt"))["v(iref)"] - closed["v(iref)"]
     if abs(offset) > OFFSET_LIMIT_V:
         raise bench.MeasureError(f"the broken loop sits {1000 * offset:.1f} mV off the closed loop's reference level")
@@ -148,16 +117,8 @@ def measure(place, header, cells):
     return figures, [f"broken loop {1e6 * offset:.1f} uV off the closed loop's reference level"]
 
 
-def inputs():
-    """The kit header and the cells' netlist that signoff hands the command."""
-    header, cells = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    if not header or not cells or not os.path.exists(header) or not os.path.exists(cells):
-        raise bench.MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST names no file")
-    return header, cells
-
-
 def main():
-    return bench.main(lambda place: measure(place, *inputs()), [])
+    return bench.main(lambda place: measure(place, *bench.inputs()), [])
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from . import bench, bias_loop, netlist, phasor, signal
+from . import bench, netlist, phasor, signal
 
 PHASOR_DECK = "benches/phasor.sp"
 TOP = "cells/islquad.spice"
@@ -88,8 +88,8 @@ def transistor_deck(header, cells, timing, vdd, saves):
         ".save " + " ".join([*OUTPUT, *(name for pair in DRAIN_CURRENTS.values() for name in pair)]),
     ]
     includes = [cells, os.path.abspath(TOP), os.path.abspath(KICK)]
-    return bias_loop.deck("islquad model fit, transistors", header, includes, lines,
-                          [f"tran 2p {stop:.6g} 0 4p", "write transistors.raw"])
+    return bench.deck("islquad model fit, transistors", header, includes, lines,
+                      [f"tran 2p {stop:.6g} 0 4p", "write transistors.raw"])
 
 
 def current(data, name):
@@ -358,7 +358,7 @@ def measure(place, header, cells):
     print(f"# model: transistor run, {len(WINDOWS)} windows", flush=True)
     probe = transistor_deck(header, cells, timing, bench.number(vdd), [])
     saves = netlist.save_lines([cell_text, top_text, probe])
-    bias_loop.simulate(place, "transistors", transistor_deck(header, cells, timing, bench.number(vdd), saves))
+    bench.simulate(place, "transistors", transistor_deck(header, cells, timing, bench.number(vdd), saves))
     data = bench.vectors(place, "transistors.raw")
     time = bench.vector(data, "time")
     output = bench.vector(data, OUTPUT[0]) - bench.vector(data, OUTPUT[1])
@@ -384,7 +384,7 @@ def measure(place, header, cells):
 
 
 def main():
-    return bench.main(lambda place: measure(place, *bias_loop.inputs()), [])
+    return bench.main(lambda place: measure(place, *bench.inputs()), [])
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from . import bench
-from .bias_loop import deck, inputs, simulate
+from .bench import deck, inputs, simulate
 
 CIRCUIT = "benches/noise.inc"
 TOP = "cells/islquad.spice"
