@@ -17,8 +17,8 @@ xreb eb TAIL GND rppd w=2u l=0.9u ; 150 ohm, as xrea
 
 * Asymmetric latch
 .subckt divider_latch DP DN CKS CKH OUTP OUTN VBND VCC GND
-xrp VCC OUTP GND rppd w=2u l=2.6u ; 0.30 V swing at 0.8 mA
-xrn VCC OUTN GND rppd w=2u l=2.6u ; 0.30 V swing at 0.8 mA
+xrp VCC OUTP GND rppd w=2u l=2.7u ; 0.31 V swing at 0.8 mA, at least 0.27 V at ff_hot
+xrn VCC OUTN GND rppd w=2u l=2.7u ; as xrp
 xsample DP DN OUTP OUTN sample GND divider_sample_pair
 xhold OUTP OUTN OUTP OUTN hold GND divider_hold_pair
 xqcs sample CKS tail GND npn13G2 Nx=1 ; 0.8 mA near peak fT

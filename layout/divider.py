@@ -169,7 +169,7 @@ def latch(name):
 
     # split the loads into halves
     for x in (-5, -3, -1, 1, 3, 5):
-        resistor(cell, x, 6.6, 1, 2.6)
+        resistor(cell, x, 6.6, 1, 2.7)
     rect(cell, "M1", -6.1, Y_VCC[0], 6.1, Y_VCC[1])
 
     # tie both ends of the dummies to VCC
