@@ -49,11 +49,14 @@ First review
      - Serious
      - Both phases share one 0.8 mA tail, and the hold pair is weakened by 150 ohm of emitter
        degeneration instead.
-     - ``divider`` prints every latch's swing in both phases (``swing_*_v``). With the extracted
-       divider, from 0.5 to 3.2 GHz, the least swing is 0.264 to 0.272 V at ff_hot and 0.307 to
-       0.313 V at ss_cold, and the largest 0.329 V. The wiring capacitance of the layout takes the
-       ff_hot swing up to 6 mV under the window's 0.27 V floor from 1.52 GHz up. No row holds the
-       window; the counter divides and ``vce_divider`` holds at every corner.
+     - ``divider`` prints every latch's swing in both phases (``swing_*_v``), and the row
+       ``latch_swing`` holds the least of them at 0.27 V from 0.5 to 3.2 GHz at every corner. The
+       wiring capacitance of the layout took the ff_hot swing up to 6 mV under that floor from
+       1.52 GHz up, so the loads were lengthened from 2.6 to 2.7 um. With the extracted divider at
+       0 dBm (``signoff sim signoff/islquad.toml divider`` at each corner) the least swing is now
+       0.277 to 0.283 V at ff_hot, 0.303 to 0.306 V at tt and 0.314 to 0.323 V at ss_cold, and the
+       largest 0.339 V. At ss_cold the data pairs' forward base-collector bias is 0.34 V between
+       edges and 0.36 V at its peak, and ``vce_divider`` holds at every corner (1.28 V at ss_cold).
    * - DR-5
      - The IF VGA input pair kept a full supply while VCC ramped from 0 V.
      - Serious
