@@ -15,7 +15,7 @@ all: $(SAVES) build/benches/kick.inc build/benches/kick_alone.inc layout
 
 # Drawn blocks, each from its klayout.db script with the kit's PCells and its npn13G2 cell
 DRAWN = divider
-LAYOUTS = divider
+LAYOUTS = divider mixer
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py
