@@ -29,12 +29,13 @@ doc/%_layout.png: build/gds/%.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
 # Each drawn block as Magic extracts it, and the same with each transistor's fingers merged into
-# one device, which the whole-circuit benches simulate at the speed of the schematic
+# one device, which the whole-circuit benches simulate at the speed of the schematic, named as in
+# the schematic where that is unambiguous
 build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $*
 
-build/extracted/%_merged.spice: build/extracted/%.spice layout/merge_fingers.py
-	$(PYTHON) layout/merge_fingers.py $< $@
+build/extracted/%_merged.spice: build/extracted/%.spice cells/%.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< cells/$*.spice $@
 
 # Collector and emitter nodes that each bench keeps for its vce figure, named both as in the
 # schematic and as in the extracted blocks

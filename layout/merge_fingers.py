@@ -56,20 +56,91 @@ def merge(lines):
     return out, sum(device["count"] for device in devices.values()), len(order)
 
 
+def schematic_devices(text, cell):
+    """MOS instances directly inside the schematic's subcircuit cell: [(name, drain, gate, source, bulk, model, length)]."""
+    lines, inside, found = [], False, []
+    for raw in text.split("\n"):
+        line = re.split(r"\s;|\s\$\s", " " + raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            inside = words[1] == cell.lower()
+        elif words[0] == ".ends":
+            inside = False
+        elif inside:
+            match = MOS.match(line)
+            if match:
+                name, drain, gate, source, bulk, model, rest = (word.lower() for word in match.groups())
+                parameters = dict(word.split("=", 1) for word in rest.split() if "=" in word)
+                found.append((name, drain, gate, source, bulk, model, value(parameters["l"])))
+    if not found and not re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s", text):
+        raise ValueError(f"the schematic has no subcircuit {cell}")
+    return found
+
+
+# Probes of the whole-circuit benches name schematic devices (@n.xdut.xmi.xm1...[vdss]), which
+# Magic numbers afresh. A merged device takes the schematic's name where exactly one schematic
+# device and one merged device share its nets, model and length, and its drain side as well.
+def rename(lines, devices):
+    """Return the lines with such devices named and turned as in the schematic, and the names given."""
+    def key(drain, gate, source, bulk, model, length):
+        return (frozenset((drain.lower(), source.lower())), gate.lower(), bulk.lower(), model.lower(), round(length * 1e9))
+
+    wanted = {}
+    for name, drain, gate, source, bulk, model, length in devices:
+        wanted.setdefault(key(drain, gate, source, bulk, model, length), []).append((name, drain))
+    merged = {}
+    for index, line in enumerate(lines):
+        match = MOS.match(line.strip())
+        if match:
+            name, drain, gate, source, bulk, model, rest = match.groups()
+            parameters = dict(word.split("=", 1) for word in rest.split())
+            merged.setdefault(key(drain, gate, source, bulk, model, value(parameters["l"])), []).append(index)
+    taken = {line.split()[0].lower() for line in lines if line.strip() and not line.startswith(("*", "."))}
+
+    out, given = list(lines), []
+    for device_key, names in wanted.items():
+        places = merged.get(device_key, [])
+        if len(names) != 1 or len(places) != 1:
+            continue
+        name, drain = names[0]
+        if name in taken:
+            raise ValueError(f"the extracted netlist already has a device named {name}")
+        old, extracted_drain, gate, source, bulk, model, rest = MOS.match(out[places[0]].strip()).groups()
+        parameters = dict(word.split("=", 1) for word in rest.split())
+        if extracted_drain.lower() != drain:
+            extracted_drain, source = source, extracted_drain
+            for first, second in (("ad", "as"), ("pd", "ps")):
+                parameters[first], parameters[second] = parameters[second], parameters[first]
+        out[places[0]] = " ".join(["X" + name[1:], extracted_drain, gate, source, bulk, model, *(f"{k}={v}" for k, v in parameters.items())])
+        given.append(f"{old} as {name}")
+    return out, given
+
+
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: merge_fingers.py EXTRACTED MERGED", file=sys.stderr)
+    if len(arguments) != 3:
+        print("usage: merge_fingers.py EXTRACTED SCHEMATIC MERGED", file=sys.stderr)
         return 2
     with open(arguments[0]) as file:
         lines = file.read().split("\n")
-    if not lines[0].startswith("* ") or not any(line.lower().startswith(".subckt") for line in lines):
+    with open(arguments[1]) as file:
+        schematic = file.read()
+    cell = next((line.split()[1] for line in lines if line.lower().startswith(".subckt")), None)
+    if not lines[0].startswith("* ") or cell is None:
         print(f"{arguments[0]} is no extracted netlist", file=sys.stderr)
         return 1
     merged, fingers, devices = merge(lines)
+    merged, given = rename(merged, schematic_devices(schematic, cell))
     merged[0] = merged[0].replace("extracted by Magic", "extracted by Magic with its MOS fingers merged")
-    with open(arguments[1], "w") as file:
+    with open(arguments[2], "w") as file:
         file.write("\n".join(merged))
-    print(f"wrote {arguments[1]}: {fingers} MOS fingers into {devices} devices")
+    print(f"wrote {arguments[2]}: {fingers} MOS fingers into {devices} devices, named from the schematic: {', '.join(given) or 'none'}")
     return 0
 
 

@@ -45,8 +45,77 @@ def test_device_with_fingers_already_fails():
         merge_fingers.merge(["X0 d g s s sg13_hv_nmos ad=1p pd=2u as=3p ps=4u w=10u l=1u ng=2"])
 
 
+SCHEMATIC = """* cell
+.subckt cell d g s
+xpair s g d s sg13_hv_nmos w=20u l=1u ng=2 ; drawn as two fingers
+xlong1 d g s s sg13_hv_nmos w=5u l=2u
+xlong2 d g s s sg13_hv_nmos w=5u l=2u
+.ends cell
+"""
+
+TURNED = """* cell, extracted by Magic
+.subckt cell d g s
+X0 d g s s sg13_hv_nmos ad=1p pd=2u as=3p ps=4u w=10u l=1u
+X1 s g d s sg13_hv_nmos ad=5p pd=6u as=2p ps=8u w=10u l=1u
+X2 d g s s sg13_hv_nmos ad=1p pd=2u as=3p ps=4u w=10u l=2u
+.ends cell""".split("\n")
+
+
+def sizes(line):
+    return {key: float(merge_fingers.value(word)) for key, word in (word.split("=") for word in line.split()[6:]) if key != "ng"}
+
+
+def test_unique_device_takes_schematic_name_and_drain():
+    print("checking that the one schematic device on its nets and length names the merged one")
+    merged, _, _ = merge_fingers.merge(TURNED)
+    named, given = merge_fingers.rename(merged, merge_fingers.schematic_devices(SCHEMATIC, "cell"))
+    assert given == ["X0 as xpair"]
+    line = next(line for line in named if line.startswith("Xpair"))
+    assert line.split()[1:6] == ["s", "g", "d", "s", "sg13_hv_nmos"]
+    found = sizes(line)
+    assert found["ad"] == pytest.approx(3e-12 + 5e-12)
+    assert found["as"] == pytest.approx(1e-12 + 2e-12)
+    assert found["pd"] == pytest.approx(4e-6 + 6e-6)
+    assert found["ps"] == pytest.approx(2e-6 + 8e-6)
+    assert found["w"] == pytest.approx(20e-6)
+
+
+def test_devices_shared_by_two_schematic_names_keep_theirs():
+    print("checking that two schematic devices on one set of nets and length name nothing")
+    merged, _, _ = merge_fingers.merge(TURNED)
+    named, _ = merge_fingers.rename(merged, merge_fingers.schematic_devices(SCHEMATIC, "cell"))
+    assert any(line.startswith("X2 d g s s") and "l=2u" in line for line in named)
+    assert not any(line.lower().startswith(("xlong1", "xlong2")) for line in named)
+
+
+def test_device_of_another_length_is_not_named():
+    print("checking that the schematic's length must agree")
+    schematic = SCHEMATIC.replace("w=20u l=1u", "w=20u l=1.2u")
+    merged, _, _ = merge_fingers.merge(TURNED)
+    named, given = merge_fingers.rename(merged, merge_fingers.schematic_devices(schematic, "cell"))
+    assert given == []
+    assert named == merged
+
+
+def test_schematic_without_the_cell_fails():
+    with pytest.raises(ValueError):
+        merge_fingers.schematic_devices(SCHEMATIC.replace("cell", "other"), "cell")
+
+
+def test_name_already_in_the_netlist_fails():
+    clash = TURNED[:-1] + ["Xpair d g 0 s sg13_hv_nmos ad=1p pd=2u as=3p ps=4u w=1u l=5u", ".ends cell"]
+    merged, _, _ = merge_fingers.merge(clash)
+    with pytest.raises(ValueError):
+        merge_fingers.rename(merged, merge_fingers.schematic_devices(SCHEMATIC, "cell"))
+
+
 def test_missing_or_foreign_file_fails(tmp_path):
+    schematic = tmp_path / "cell.spice"
+    schematic.write_text(SCHEMATIC)
     with pytest.raises(OSError):
-        merge_fingers.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")])
+        merge_fingers.main([str(tmp_path / "none.spice"), str(schematic), str(tmp_path / "out.spice")])
+    (tmp_path / "extracted.spice").write_text("\n".join(TURNED))
+    with pytest.raises(OSError):
+        merge_fingers.main([str(tmp_path / "extracted.spice"), str(tmp_path / "none.spice"), str(tmp_path / "out.spice")])
     (tmp_path / "plain.txt").write_text("no netlist here\n")
-    assert merge_fingers.main([str(tmp_path / "plain.txt"), str(tmp_path / "out.spice")]) == 1
+    assert merge_fingers.main([str(tmp_path / "plain.txt"), str(schematic), str(tmp_path / "out.spice")]) == 1
