@@ -253,6 +253,12 @@ Curves
 
    Divider layout as drawn by ``layout/divider.py`` (``make layout-png``), 11,508 um2.
 
+.. figure:: mixer_layout.png
+
+   Mixer layout as drawn by ``layout/mixer.py`` (``make layout-png``), 45,139 um2. The tail row
+   is at the bottom, the interdigitated pair above it, then the quad between the LO coupling
+   capacitors, and the interleaved level-shift resistors at the top left.
+
 The counter divides by four up to 12 GHz at 0 dBm, but its latch swing falls under 0.2 V per side
 above 6 GHz and to tens of millivolts at 10 to 12 GHz, so do not rely on it beyond 6 GHz. The
 third-order sideband is 58 to 59 dBc at 1.0 V peak and 48.5 to 53.0 dBc at 1.3 V. The W-CDMA

@@ -102,10 +102,11 @@ Run the tests of the measurement scripts and the model's self-checking testbench
 
 `make signoff` runs the whole sign-off of the modulator (every bench at every corner, with 30
 mismatch samples). `.ci/run` does that after the build and the tests, and also runs
-`signoff/divider.toml`, which checks the drawn divider (DRC, LVS, extraction) and runs it alone.
-`make all` draws the divider (`build/gds/divider.gds`) and extracts it, so it needs KLayout's
-Python module and Magic as `signoff extract` calls it. `make layout-png` redraws
-`doc/divider_layout.png`.
+`signoff/divider.toml` and `signoff/mixer.toml`, which check the drawn divider and mixer (DRC,
+LVS, extraction) and run each alone. `make all` draws the divider and the mixer
+(`build/gds/divider.gds`, `build/gds/mixer.gds`) and extracts them, so it needs KLayout's Python
+module and Magic as `signoff extract` calls it. `make layout-png` redraws
+`doc/divider_layout.png` and `doc/mixer_layout.png`.
 
 The records outside CI are make targets: `make lo-sweep` (LO level from -6 to +6 dBm),
 `make crossings` (crossed corners of `records/crossings.toml`), `make mismatch-corners`
@@ -119,7 +120,7 @@ tone bench at 0.5, 0.8, 1.0 and 1.3 V peak), `make noise` (the noise estimate) a
 | `benches/` | ngspice decks: `phasor`, `tone`, `divider`, `ramp`, `latch`, `divider_alone`, `lo_absent`, the bias loop's and the noise estimate's circuits, and `kick.py`, which writes the start-up noise |
 | `measure/` | The benches' measurement scripts, which read each run's raw file, and the command benches `bias_loop`, `model` and `noise` |
 | `model/` | The real-number SystemVerilog model `islquad.sv`, its self-checking testbench and the tone top that the model bench runs |
-| `layout/` | The divider's klayout.db script, its plot, and the finger merge of its extraction |
+| `layout/` | The klayout.db scripts of the divider and the mixer, their plot, and the finger merge of their extractions |
 | `tests/` | Known-answer tests of the scripts, and the planted faults (`tests/faults/`) |
 | `signoff/` | The sign-off configurations, the locked limits and the list of open items |
 | `records/` | The crossed corners and the datasheet's extra benches, for runs outside CI |
@@ -156,14 +157,16 @@ alone, fed through a kit hv PMOS mirror and loaded by real copies of the tails i
 | `latch` | Sample and hold pairs on their own 0.8 mA tails | `gm_ratio`, sample over hold transconductance |
 | `bias_loop` | The reference loop broken at the helper's gate in a copy of the bias, .ac; a 5% reference step on the closed loop | `phase_margin_deg`, `crossover_mhz`, `loop_gain_db`, `step_overshoot_pct`, `lo_tail_ma`, `mixer_tail_ua` |
 | `divider_alone` | The extracted divider alone, clocked at 3.2 GHz through 50 ohm at the clock followers' levels, VBND from a diode, the mixers' LO inputs as load | `ratio`, `vce_max_v` |
+| `mixer_alone` | The extracted mixer alone on the summing loads and the IF VGA input, bias from the bias block, LO at 380 MHz from copies of the LO followers driven at the latch outputs' levels through the latch load; 1.0 V differential DC baseband of each sign through 100 ohm per pin | `out_mv` (from the two windows' difference, so that the LO feedthrough cancels), `feedthrough_mv`, `lo_amp_v`, `vce_max_v` |
 
-Three faults are planted in copies of the project by signoff, and each must fail its row:
+Four faults are planted in copies of the project by signoff, and each must fail its row:
 
 | Fault | Patch | Fails |
 |---|---|---|
 | The Q mixer's LO pair swapped at the top | `tests/faults/q_lo_swapped.patch` | `model_image_suppression`: the model bench's transistor image turns to -53 dBc, and the model fitted to it follows (its quadrature error turns to about 180 degrees) |
 | The VBND line's diode in the bias drawn four times too wide | `tests/faults/bias_vbnd_diode_wide.patch` | `bias_lo_tail` (the LO tails fall to about half) |
 | One latch's hold-pair bases exchanged in the layout | `tests/faults/divider_hold_swap.patch` | `lvs` of `signoff/divider.toml` |
+| The mixer's OUTN pair with its two bases exchanged in the layout | `tests/faults/mixer_quad_bases_swapped.patch` | `lvs` of `signoff/mixer.toml` |
 
 A phasor is (2/T) times the integral of v(IFP) - v(IFN) times exp(-j w t) over four IF periods,
 with t counted from the LO source. With P_I = (P(+I) - P(-I))/2 and P_Q alike, the image figure is
@@ -178,7 +181,7 @@ of the specification is met and `signoff/pending` lists nothing. The baseband of
 with its carrier-leakage search is a later extension.
 
 CI (`.ci/run`) installs its packages, builds the layout, the extraction and the bench files, runs
-the tests, runs `signoff run` whole on `signoff/divider.toml` and `signoff/islquad.toml`, and
+the tests, runs `signoff run` whole on every configuration in `signoff/`, and
 prints `signoff/pending` and the time it used. The whole run on a clean clone that made the
 figures above took 25 minutes of wall time and 135 CPU minutes on 8 cores, within the budget of
 170 CPU minutes that keeps a 2-core machine inside CI's 120 minutes. The 33 phasor runs (30 of
