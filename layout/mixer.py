@@ -37,7 +37,7 @@ GATE_RAILS = {"gp": Y_PAIR - 1.7, "gn": Y_PAIR - 2.6}
 TAIL_RAILS = {"sp": Y_TAIL + 99.5, "sn": Y_TAIL + 98.5}
 
 # Quad tracks above the four npn13G2
-QUAD_TRACKS = {"outp": Y_QUAD + 5.0, "outn": Y_QUAD + 6.4, "qbp": Y_QUAD + 7.8, "qbn": Y_QUAD + 9.2}
+QUAD_TRACKS = {"outp": Y_QUAD + 5.0, "outn": Y_QUAD + 6.4, "shield": Y_QUAD + 7.8, "qbp": Y_QUAD + 9.2, "qbn": Y_QUAD + 10.6}
 
 
 def rect(cell, name, x1, y1, x2, y2):
@@ -259,6 +259,12 @@ for net in ("dp", "dn"):
     vias(top, middle, PAIR_RAILS[net], 2, 3, 0.6, 0.4)
 for net in ("outp", "outn"):
     hwire(top, "M4", -13.0, 13.0, QUAD_TRACKS[net])
+
+# Shield the output tracks from the base tracks with a VCC track. Without it the qbp track ran
+# beside OUTN alone, and 0.7 fF of imbalance put 0.085 mV of LO on the output of the mixer alone.
+hwire(top, "M4", -16.0, 16.0, QUAD_TRACKS["shield"])
+vias(top, 0.0, QUAD_TRACKS["shield"], 4, 5, 1.0, 0.6)
+rect(top, "M5", -1.0, QUAD_TRACKS["shield"] - 0.3, 1.0, Y_CAPS)
 
 # LO coupling and VQB decoupling
 # The two coupling capacitors and base resistors are mirror images about the quad's centre, and
