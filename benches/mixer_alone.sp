@@ -1,9 +1,11 @@
 * islquad mixer alone
 
 * windows: +1.0 V then -1.0 V differential baseband, each settling then integrating four IF periods
+* Settle 15 ns after the baseband reverses. After 5 ns the pair's gates and sources were still
+* moving, and the two windows' outputs differed by 2% on the extracted mixer.
 .param window_first=10n
-.param window_step=16n
-.param window_settle=5n
+.param window_step=26n
+.param window_settle=15n
 .param edge=1n
 .param common=1.5
 .param half=0.5

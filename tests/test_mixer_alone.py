@@ -6,7 +6,7 @@ import pytest
 from measure import bench, mixer_alone, raw
 
 F_IF = 380e6
-FIRST, STEP, SETTLE = 10e-9, 16e-9, 5e-9
+FIRST, STEP, SETTLE = 10e-9, 26e-9, 15e-9
 DECK = f"""* mixer alone
 .param window_first={FIRST * 1e9:g}n
 .param window_step={STEP * 1e9:g}n
