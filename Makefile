@@ -14,7 +14,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 all: $(SAVES) build/benches/kick.inc build/benches/kick_alone.inc layout
 
 # Drawn blocks, each from its klayout.db script with the kit's PCells and its npn13G2 cell
-DRAWN = divider
+DRAWN = divider mixer
 LAYOUTS = divider mixer
 layout: $(LAYOUTS:%=build/gds/%.gds)
 

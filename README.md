@@ -26,7 +26,8 @@ emitter degeneration, so the hold-to-sample handover is fast while both phases s
 Every figure below comes from one whole run of `.ci/run` on a clean clone (the run recorded under
 CI time below), which runs `signoff run signoff/islquad.toml` and `signoff run
 signoff/divider.toml`. The divider is simulated as extracted from its layout (capacitance only,
-each transistor's fingers merged) and every other block from its schematic. Model figures come
+each transistor's fingers merged) and every other block from its schematic. That run predates
+the drawn mixer, which the benches now also take as extracted from its layout. Model figures come
 from the real-number model, fitted at each corner to its own transistor run. The mismatch figures
 are over 30 fixed-seed samples at tt. The corners are tt (3.0 V, 27 C), ss_cold (ss, 2.7 V,
 -40 C, wcs passives and HBTs) and ff_hot (ff, 3.3 V, 85 C, bcs).
