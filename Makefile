@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG = signoff/islquad.toml
 CELLS = $(wildcard cells/*.spice)
-BENCHES = phasor divider ramp divider_alone tone lo_input_alone
+BENCHES = phasor divider ramp divider_alone tone lo_input_alone mixer_alone
 SAVES = $(BENCHES:%=build/benches/%.save.inc)
 CORNER ?= tt
 JOBS ?= 3
@@ -14,8 +14,8 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 all: $(SAVES) build/benches/kick.inc build/benches/kick_alone.inc layout
 
 # Drawn blocks, each from its klayout.db script with the kit's PCells and its npn13G2 cell
-DRAWN = divider lo_input
-LAYOUTS = divider lo_input
+DRAWN = divider mixer lo_input
+LAYOUTS = divider mixer lo_input
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py
@@ -29,13 +29,14 @@ doc/%_layout.png: build/gds/%.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
 # Each drawn block as Magic extracts it, and the same with each transistor's fingers merged into
-# one device, which the whole-circuit benches simulate at the speed of the schematic
+# one device, which the whole-circuit benches simulate at the speed of the schematic, named as in
+# the schematic where that is unambiguous
 build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $*
 
 .SECONDARY: $(LAYOUTS:%=build/extracted/%.spice)
-build/extracted/%_merged.spice: build/extracted/%.spice layout/merge_fingers.py
-	$(PYTHON) layout/merge_fingers.py $< $@
+build/extracted/%_merged.spice: build/extracted/%.spice cells/%.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< cells/$*.spice $@
 
 # Collector and emitter nodes that each bench keeps for its vce figure, named both as in the
 # schematic and as in the extracted blocks
