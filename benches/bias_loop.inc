@@ -30,9 +30,9 @@ xclock input vbnd 0 0 sg13_hv_nmos w=20u l=1u ng=2 m=15 ad=3.8p as=6.8p pd=20.8u
 * VBNM tails of both mixers
 * The sources of the baseband pairs sit near 0.7 V with the baseband at common mode.
 vmixtail mixtail 0 0.7
-xmixtail mixtail vbnm 0 0 sg13_hv_nmos w=600u l=2u ng=40 ad=114p as=159p pd=615u ps=921u
+xmixtail mixtail vbnm 0 0 sg13_hv_nmos w=600u l=2u ng=6 ad=114p as=144p pd=602u ps=803u
 vmixer mixer 0 0.7
-xmixer mixer vbnm 0 0 sg13_hv_nmos w=600u l=2u ng=40 m=23 ad=114p as=159p pd=615u ps=921u
+xmixer mixer vbnm 0 0 sg13_hv_nmos w=600u l=2u ng=6 m=23 ad=114p as=144p pd=602u ps=803u
 
 * VQB load
 * The quad bases couple through 1 pF to the LO followers' outputs, which stand as AC ground here.

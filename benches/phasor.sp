@@ -1,11 +1,13 @@
 * islquad phasor bench
 
 * windows: zero, +I, -I, +Q, -Q, each settling then integrating four IF periods
+* Settle for 8 ns. With the drawn mixer's source and gate wiring, the sources overshoot a 1 V
+* step by 1.2% at 5 ns, which read the image 10 dB low.
 * Step the baseband in 1 ns. A 200 ps step of 1 V charges the pairs' source capacitance through
 * the quads and dips the IF common mode by 0.5 V, far beyond any band-limited baseband.
 .param window_first=12n
-.param window_step=15.7n
-.param window_settle=5n
+.param window_step=18.7n
+.param window_settle=8n
 .param edge=1n
 .param common=1.5
 .param half=0.5
@@ -55,7 +57,7 @@ xload ifp ifn irefl vccl 0 ifvga_input
 .save v(xdut.xmi.dp) v(xdut.xmi.dn) v(xdut.xmi.sp) v(xdut.xmi.sn)
 .save @n.xdut.xmi.xm1.nsg13_hv_nmos[vdss] @n.xdut.xmi.xm2.nsg13_hv_nmos[vdss]
 
-.tran 2p 91n 0 4p
+.tran 2p 106n 0 4p
 
 .control
 run

@@ -20,7 +20,7 @@ xmdiode VBND VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=2 ad=3.8p as=6.8p pd=20
 * headroom at 1.3 V peak baseband, so each diode unit is ten core helpers wide and carries 83 uA.
 * One copy into five such diodes holds the unit current within 2.5% across the corners.
 xmcopym VQB IREF VBNM GND sg13_hv_nmos w=20u l=1u ng=2 m=1 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; sets 0.42 mA into the diodes
-xmdiodem VBNM VBNM GND GND sg13_hv_nmos w=600u l=2u ng=40 m=5 ad=114p as=159p pd=615u ps=921u ; mixer tail diode, 0.42 mA
+xmdiodem VBNM VBNM GND GND sg13_hv_nmos w=600u l=2u ng=6 m=5 ad=114p as=144p pd=602u ps=803u ; mixer tail diode, 0.42 mA, drawn as the tail units
 
 * VBLO and VQB string
 * Reuse the 0.42 mA of the VBNM copy: its drain hangs from the string.

@@ -123,6 +123,33 @@ def rename(lines, devices):
     return out, given
 
 
+FLOATING = re.compile(r"^r\S*\s+(\S+)\s+0\s+1e15\s*$", re.I)
+CAPACITOR = re.compile(r"^(c\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
+
+
+# Magic extracts each poly resistor's body as a net of its own, held only by a 1e15 ohm resistor,
+# and such nets ran the phasor bench 1.8 times slower than the same netlist without them. Each
+# wire's coupling to a body goes to ground instead, and the bodies' own capacitance to ground,
+# which coupled nothing through their small coupling capacitors, is dropped.
+def ground_floating(lines):
+    """Return the lines with floating nets folded into ground, the number of nets, and the capacitance dropped."""
+    floating = {match[1] for match in map(FLOATING.match, lines) if match}
+    out, dropped = [], 0.0
+    for line in lines:
+        if FLOATING.match(line):
+            continue
+        match = CAPACITOR.match(line)
+        if match and {match[2], match[3]} & floating:
+            name, first, second, size = match.groups()
+            others = [net for net in (first, second) if net not in floating and net not in ("0", "gnd", "GND")]
+            if not others:
+                dropped += value(size)
+                continue
+            line = f"{name} {others[0]} 0 {size}"
+        out.append(line)
+    return out, len(floating), dropped
+
+
 def main(arguments):
     if len(arguments) != 3:
         print("usage: merge_fingers.py EXTRACTED SCHEMATIC MERGED", file=sys.stderr)
@@ -137,10 +164,12 @@ def main(arguments):
         return 1
     merged, fingers, devices = merge(lines)
     merged, given = rename(merged, schematic_devices(schematic, cell))
+    merged, bodies, dropped = ground_floating(merged)
     merged[0] = merged[0].replace("extracted by Magic", "extracted by Magic with its MOS fingers merged")
     with open(arguments[2], "w") as file:
         file.write("\n".join(merged))
-    print(f"wrote {arguments[2]}: {fingers} MOS fingers into {devices} devices, named from the schematic: {', '.join(given) or 'none'}")
+    print(f"wrote {arguments[2]}: {fingers} MOS fingers into {devices} devices, named from the schematic: {', '.join(given) or 'none'}; "
+          f"{bodies} resistor bodies folded into ground, {dropped * 1e15:.1f} fF of their own capacitance dropped")
     return 0
 
 

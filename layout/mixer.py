@@ -26,7 +26,7 @@ Y_DEGENERATION = 103.4    # centre line of the degeneration resistor
 Y_PAIR = 111.0            # bottom of the pair Activ, 25 um fingers above it
 Y_QUAD = 143.5
 Y_CAPS = 156.0            # bottom of the three MIM plates
-Y_SHIFT = 143.0           # bottom of the level-shift resistor bodies
+Y_SHIFT = 196.0           # bottom of the level-shift resistor bodies, above the VCC rail
 Y_VCC = (189.0, 190.5)
 HALF_WIDTH = 117.0
 TRACK = 0.6
@@ -306,23 +306,24 @@ for label_name, net in (("OUTP", "outp"), ("OUTN", "outn")):
     label(top, "M4.text", label_name, 0.0, QUAD_TRACKS[net])
 
 # Level shift
-# The 9.9 kohm lifts are split into four segments each, and the ten segments stand in the order
+# The network sits above the VCC rail, whose full width its 8 um resistors need.
+# The 2.5 kohm lifts are split into four segments each, and the ten segments stand in the order
 # P N N P, S_P S_N, P N N P between two dummies: both lifts have their centroid between the two
 # series resistors, which are mirror images about it, so a gradient leaves the two gates' lift
 # equal (a mismatch there is an input offset, and carrier leakage).
 SHIFT = ["dummy", "up", "un", "un", "up", "sp", "sn", "up", "un", "un", "up", "dummy"]
-SHIFT_PITCH = 5.0
+SHIFT_PITCH = 9.0
 SHIFT_LEFT = -113.0
-LIFT = 37.8
-SERIES = 22.6
-columns = [SHIFT_LEFT + SHIFT_PITCH * i + 2.0 for i in range(len(SHIFT))]
+LIFT = 18.8
+SERIES = 11.3
+columns = [SHIFT_LEFT + SHIFT_PITCH * i + 4.0 for i in range(len(SHIFT))]
 for index, kind in enumerate(SHIFT):
     length = SERIES if kind in ("sp", "sn") else LIFT
-    resistor(columns[index] - 2.0, Y_SHIFT, 4, length)
+    resistor(columns[index] - 4.0, Y_SHIFT, 8, length)
     if kind == "dummy":
         # short the dummy onto VCC
-        rect(top, "M1", columns[index] - 1.98, Y_SHIFT - 0.43, columns[index] + 1.98, Y_SHIFT + LIFT + 0.43)
-        rect(top, "M1", columns[index] - 0.5, Y_SHIFT + LIFT, columns[index] + 0.5, Y_VCC[1])
+        rect(top, "M1", columns[index] - 3.98, Y_SHIFT - 0.43, columns[index] + 3.98, Y_SHIFT + LIFT + 0.43)
+        rect(top, "M1", columns[index] - 0.5, Y_VCC[0], columns[index] + 0.5, Y_SHIFT)
 
 # string the segments together at their heads: below the bodies on four Metal2 levels, above on two
 below = {"vcc": (1, 2), "jn_bottom": (3, 8), "jp_bottom": (4, 7), "gp": (5, 10), "gn": (6, 9)}

@@ -119,3 +119,32 @@ def test_missing_or_foreign_file_fails(tmp_path):
         merge_fingers.main([str(tmp_path / "extracted.spice"), str(tmp_path / "none.spice"), str(tmp_path / "out.spice")])
     (tmp_path / "plain.txt").write_text("no netlist here\n")
     assert merge_fingers.main([str(tmp_path / "plain.txt"), str(schematic), str(tmp_path / "out.spice")]) == 1
+
+
+BODIES = """* cell, extracted by Magic
+.subckt cell a b gnd
+X0 a b gnd rppd l=10u w=2u b=0
+Cw0 a net_body 2e-16
+Cw1 net_body gnd 5e-15
+Cw2 net_body net_other 1e-16
+Cw3 b net_other 3e-16
+Cw4 a b 1e-15
+Rfloat0 net_body 0 1e15
+Rfloat1 net_other 0 1e15
+.ends cell""".split("\n")
+
+
+def test_floating_bodies_fold_into_ground():
+    print("checking that wires coupled to a resistor body couple to ground instead")
+    out, count, dropped = merge_fingers.ground_floating(BODIES)
+    assert count == 2
+    assert dropped == pytest.approx(5e-15 + 1e-16)
+    assert "Cw0 a 0 2e-16" in out and "Cw3 b 0 3e-16" in out and "Cw4 a b 1e-15" in out
+    assert not any(line.startswith(("Cw1", "Cw2", "Rfloat")) for line in out)
+    assert "X0 a b gnd rppd l=10u w=2u b=0" in out
+
+
+def test_a_netlist_without_bodies_is_unchanged():
+    print("checking that a netlist with no floating net passes through")
+    out, count, dropped = merge_fingers.ground_floating(NETLIST)
+    assert (out, count, dropped) == (NETLIST, 0, 0.0)
