@@ -28,10 +28,10 @@ xpairs input vbnd 0 0 sg13_hv_nmos w=20u l=1u ng=2 m=30 ad=3.8p as=6.8p pd=20.8u
 xclock input vbnd 0 0 sg13_hv_nmos w=20u l=1u ng=2 m=15 ad=3.8p as=6.8p pd=20.8u ps=41.4u
 
 * VBNM tails of both mixers
-* The sources of the baseband pairs sit near 0.7 V with the baseband at common mode.
-vmixtail mixtail 0 0.7
+* The sources of the baseband pairs sit near 0.9 V with the baseband at common mode.
+vmixtail mixtail 0 0.9
 xmixtail mixtail vbnm 0 0 sg13_hv_nmos w=600u l=2u ng=6 ad=114p as=144p pd=602u ps=803u
-vmixer mixer 0 0.7
+vmixer mixer 0 0.9
 xmixer mixer vbnm 0 0 sg13_hv_nmos w=600u l=2u ng=6 m=23 ad=114p as=144p pd=602u ps=803u
 
 * VQB load

@@ -156,8 +156,8 @@ Second review
 Found in simulation
 -------------------
 
-The first whole-circuit runs changed the architecture in one place. The change is entered here
-with its failing case; it has not yet been read by a review of its own.
+The whole-circuit runs changed the architecture in two places. Each change is entered here with
+its failing case; neither has yet been read by a review of its own.
 
 .. list-table::
    :header-rows: 1
@@ -177,6 +177,15 @@ with its failing case; it has not yet been read by a review of its own.
        collector to emitter, and its forward base-collector bias is at most the input pair's swing
        (0.25 to 0.29 V). The supply budget grows by 1.0 mA.
      - ``divider`` at ff_hot, 0.5 GHz: ratio 4.000; ``vce_divider`` at every corner.
+   * - S-2
+     - The mixer's level shift (R-15) draws about 0.5 mA from VCC through each baseband pin into
+       the baseband driver, 2 mA in all at tt. With the enable of the next revision it would keep
+       drawing that current with EN low, far over the 10 uA standby budget, and a driver that
+       cannot sink it moves the common mode.
+     - Serious for the enable
+     - The datasheet states the pin current. The enable must open each lift's VCC end (a series
+       pFET) or the standby row cannot be met.
+     - Not covered yet: the enable is not built (``signoff/pending``).
 
 Review of the first circuit
 ---------------------------
@@ -268,3 +277,75 @@ sideband tones, weaker and stronger LO levels, crossed corners and integration s
      - Row ``lo_margin`` (0.5 GHz at -6 dBm, every corner). ``make lo-sweep`` divides by four at
        all 45 points of -6, 0 and +6 dBm, 0.5 to 3.2 GHz and the three corners, on the schematic
        divider (``doc/lo_level.rst``).
+
+Review of the third circuit
+---------------------------
+
+The specification stood signed off with the divider drawn. One read of the netlists, the layout,
+the model, the fault patches and the phasor waveforms, a clean-clone CI run and runs outside the
+benches found the cases below, which this revision mends along with drawing the mixer and the LO
+input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and state
+   * - R-9
+     - The LO-swap fault failed only the model's image row, so a slip in the phasor bench's own
+       image figure (a sign, a window, a sideband) would have gone uncaught.
+     - Serious
+     - The LO swap is planted twice: ``q_lo_swapped_image`` fails ``spec:image`` and
+       ``q_lo_swapped_model`` fails ``spec:model_image_suppression``.
+     - The faults check of ``signoff/islquad.toml``: STATE_R9
+   * - R-10
+     - With the layout's wiring the least latch swing at ff_hot was 0.264 V from 1.52 GHz up,
+       under the 0.27 V floor of the swing budget, and no row held it.
+     - Serious
+     - The latch loads are 2.7 um long instead of 2.6 um, in the schematic and the layout.
+     - Project row ``latch_swing`` (``divider.swing_min_v`` at least 0.27 V, 0.5 to 3.2 GHz, every
+       corner): STATE_R10
+   * - R-11
+     - Two fault patches applied only through patch's fuzz, so an edit near them could have made
+       them land elsewhere.
+     - Minor
+     - Every patch is regenerated against the current sources.
+     - ``tests/test_fault_patches.py`` applies each planted patch with ``--fuzz=0`` and checks that
+       every patch in ``tests/faults`` is planted: passes.
+   * - R-12
+     - ``measure/model.py`` and ``measure/noise.py`` took their simulation helpers from the bias
+       loop's bench script.
+     - Minor
+     - ``deck``, ``simulate``, ``inputs`` and the failure pattern live in ``measure/bench.py``. The
+       clock edge measured by the divider and the LO input benches is one function in
+       ``measure/signal.py``.
+     - The tests of ``make test``: pass.
+   * - R-13
+     - ``doc/lo_level.rst`` took its edge and forward-bias figures from a run on the schematic
+       divider.
+     - Minor
+     - The ``divider`` bench prints the clock edge (``clock_edge_vns``) and the LO input's largest
+       forward base-collector bias (``vbc_lo_input_v``), and the sweep is rerun on the three
+       extracted blocks.
+     - ``make lo-sweep``: STATE_R13
+   * - R-14
+     - The 1 pF LO coupling into 3.9 kohm let the LO at the quad bases sag from 0.33 V to 0.21 V
+       within each half period.
+     - Minor
+     - 7.8 kohm base resistors. The quads' own base current now sets most of the droop, and a
+       larger capacitor would slow the followers' edges, so the capacitor stays at 1 pF.
+     - ``phasor`` at tt: the LO at the quad bases holds 0.24 V of 0.32 V before each edge, and
+       ``lo_amp_*_v`` and ``lo_slew_*_vns`` stand at STATE_R14.
+   * - R-15
+     - With the baseband common mode 0.1 V low, 1.3 V peak tones gave a third-order sideband of
+       30.6 dBc at ss_cold, because the low gate left its tail 0.05 V.
+     - Serious
+     - A resistive network (375 ohm from each pin, 2.5 kohm to VCC) lifts each gate by an eighth of
+       the pin's distance from VCC. The first network, at four times the impedance, settled too
+       slowly for the phasor windows (``doc/linearity.rst``, ``doc/failures.rst``).
+     - Project row ``sideband3_common_low`` (``tone`` at 1.4 V common mode, every corner):
+       STATE_R15

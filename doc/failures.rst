@@ -213,3 +213,67 @@ With the baseband common mode 0.1 V low, 1.3 V peak tones gave a third-order sid
 threshold, so its source and its tail's drain fell to 0.05 V, where the tail gives up a fifth of
 its current. A resistive network now lifts each gate toward VCC by an eighth of the pin's
 distance from it, and the sideband is 54.8 dBc there (``doc/linearity.rst``).
+
+Level shift too slow for the phasor windows
+-------------------------------------------
+
+The first level-shift network (1.5 kohm from each pin, 9.9 kohm to VCC) met the sideband rows, but
+its 1.3 kohm at the gates settled a baseband step with a 1.8 ns time constant into about 1.3 pF of
+gate. The phasor and model windows, which settle 5 ns, then read each level up to 8% short, and
+the model's image at ss_cold missed the transistors' by 2.7 dB (``model``). The network is now
+375 ohm and 2.5 kohm, which settles the gates to 0.07% in 4 ns and brought the model within
+0.03 dB at every corner, for about 0.5 mA from each pin.
+
+Drawn mixer slowed the phasor windows
+-------------------------------------
+
+With the mixer extracted, the phasor bench read the image 10 dB low at tt (53.8 against
+64.3 dBc). The wiring of the pair's sources and gates made the sources overshoot a 1 V baseband
+step by 1.2% at 5 ns, where each window's integration began, and the -I and -Q windows, which
+follow a step of twice that size, came out 1% and 0.3 degrees off. The windows now settle for
+8 ns, which costs the phasor run 5% of its time.
+
+Resistor bodies slowed the extracted blocks
+-------------------------------------------
+
+Magic extracts each poly resistor's body as a net of its own, held to ground only by a 1e15 ohm
+resistor, with its capacitance to the wires around it. With the mixer extracted, those nets ran
+the phasor bench at tt in 185 s against 125 s on the schematic mixer. The finger merge now folds
+each wire's coupling to a body into a capacitance to ground and drops the bodies' own capacitance
+to ground, which coupled nothing through the small coupling capacitors, and the run takes 100 s.
+
+The 10 pF capacitor over the kit's largest MIM
+----------------------------------------------
+
+The LO input's 10 pF was one 81.6 um square of cap_cmim, 6,659 um2, over the 5,625 um2 that the
+kit's deck allows for one MIM (MIM.g). It is now two 40.8 by 81.6 um halves in parallel. Their
+bottom plates first sat 0.8 um apart and LVS saw the left half's ground as a net of its own, so a
+Metal5 bridge joins them. The kit draws a large capacitor's TopMetal1 plate 0.48 um inside the
+MIM edge, unlike a small one's, and the connecting tab left a 0.28 um notch (TM1.b) until it was
+started inside the plate.
+
+Spacing and notches in the drawn LO input and mixer
+---------------------------------------------------
+
+The LO input's follower VCC rail sat 0.1 um from the tails' drain straps (M2.b) and was raised by
+0.5 um. In the mixer, the tap-row connectors met the long ptap1, whose Metal1 is inset 0.23 um
+rather than 0.08 um, in notches (M1.b); they now overlap it at its height. The mixer's VCC via
+stack overlapped the rail's Via1 array (V1.b) and now starts at Metal2.
+
+Latch loads too long at 2.8 um
+------------------------------
+
+The first mend of the ff_hot latch swing lengthened the loads from 2.6 to 2.8 um, which gave
+0.289 V at ff_hot but raised the data pairs' forward base-collector bias at ss_cold to 0.376 V at
+its peak. At 2.7 um the least swing is 0.277 V at ff_hot and the peak forward bias 0.363 V.
+``signoff extract`` compared the drawn and the schematic load lengths, so both changed together.
+
+Mixer alone: LO start-up step and track coupling
+------------------------------------------------
+
+The mixer-alone bench first started its LO sources at one level, so the operating point charged
+the coupling capacitors to it. The LO's start then put a 0.55 V step on the quad bases and 1.43 V
+of collector to emitter on the IF VGA input pair. Both sources now start from the middle of their
+swing. In the first layout the qbp track ran beside OUTN alone, an imbalance of 0.7 fF that put
+0.085 mV of LO on the output of the mixer alone and read 61 dBc of carrier leakage in the whole
+circuit. A VCC track now shields the outputs from the bases, and the feedthrough is 0.010 mV.
