@@ -70,7 +70,7 @@ sim: all
 	signoff sim $(CONFIG) phasor --corner $(CORNER) --samples 0
 
 # Records outside CI, on the extracted divider as CI simulates it
-.PHONY: lo-sweep crossings mismatch-corners
+.PHONY: lo-sweep crossings mismatch-corners common-mode
 CROSSINGS = ss_cold_3v3,ff_hot_2v7,ss_cold_bcs,ff_hot_wcs
 
 # LO level from -6 to +6 dBm over the input range
@@ -81,6 +81,10 @@ lo-sweep: all
 crossings: all
 	signoff sim records/crossings.toml latch phasor tone --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/records/crossings
 	signoff sim records/crossings.toml divider --corner $(CROSSINGS) --at fin_ghz=0.5,3.2 -j $(JOBS) --out build/records/crossings_divider
+
+# Third-order sideband at 1.3 V peak with the baseband common mode 0.1 V either side of 1.5 V
+common-mode: all
+	signoff sim $(CONFIG) tone --corner tt,ss_cold,ff_hot --at common=1.4,1.6 --samples 0 -j $(JOBS) --out build/records/common_mode
 
 # Mismatch samples at both extremes
 mismatch-corners: all

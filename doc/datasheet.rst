@@ -46,7 +46,8 @@ Pins
      - Sine from 50 ohm, 0 dBm (-6 to +6 dBm), 1.52 GHz in use (0.5 to 3.2 GHz divide by four)
    * - BBIP, BBIN
      - Input
-     - I baseband, 1.5 V common mode, up to 1.3 V peak differential (100 ohm a pin in every bench)
+     - I baseband, 1.4 to 1.6 V common mode, up to 1.3 V peak differential (100 ohm a pin in
+       every bench); each pin sources about 0.5 mA into the driver
    * - BBQP, BBQN
      - Input
      - Q baseband, as I
@@ -58,6 +59,11 @@ Pins
      - 100 uA pushed into the pin, which sits at 2.02 V at tt (2.19 V at ss_cold, 1.86 V at ff_hot)
 
 The reference source must deliver 100 uA up to 2.2 V, about 0.5 V below a 2.7 V supply.
+Each baseband pin sees 375 ohm into its gate, which 2.5 kohm pulls toward VCC, so the pin sources
+(VCC - V(pin)) / 2.9 kohm, 0.41 mA at 2.7 V and 0.62 mA at 3.3 V with the pin at 1.5 V, and the
+baseband driver must sink it. A driver with 100 ohm of output resistance sees its gain scaled by
+0.84 and its common mode raised by about 50 mV at tt. Every bench sets the baseband common mode
+at the driver, behind that 100 ohm.
 Q lags I: with I = cos and Q = sin the lower sideband, at f_LO/4 - f_bb, is the wanted one.
 
 Operating conditions
@@ -75,7 +81,7 @@ Operating conditions
    * - LO input
      - 0.5 to 3.2 GHz at -6 to +6 dBm from 50 ohm; 1.52 GHz at 0 dBm in use
    * - Baseband
-     - 1.5 V common mode, DC to a few MHz, 1.0 V differential nominal and 1.3 V peak
+     - 1.5 V common mode (1.4 to 1.6 V), DC to a few MHz, 1.0 V differential nominal and 1.3 V peak
    * - Reference
      - 100 uA into IREF
    * - Load
@@ -86,10 +92,10 @@ Performance
 
 The corners are tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C, wcs passives and HBTs) and ff_hot
 (ff, 3.3 V, 85 C, bcs passives and HBTs). Every figure comes from the whole run of ``.ci/run``
-named under CI in ``README.md``. The divider is simulated as extracted from its layout
-(capacitance only) and every other block as its schematic. Model figures come from the
-real-number model fitted at each corner to its own transistor run. Mismatch figures are over 30
-fixed-seed samples at tt.
+named under Status in ``README.md``. The divider, the mixers and the LO input are simulated as
+extracted from their layouts (capacitance only), and the bias and the top as their schematics
+("extracted blocks" below). Model figures come from the real-number model fitted at each corner
+to its own transistor run. Mismatch figures are over 30 fixed-seed samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -102,82 +108,94 @@ fixed-seed samples at tt.
      - Source
    * - Output from 1.0 V differential DC on I (mV peak differential)
      - at least 50
-     - 160.7
-     - 138.4
-     - 174.6
-     - ``phasor``, extracted divider
+     - 136.3
+     - 116.7
+     - 148.6
+     - ``phasor``, extracted blocks
    * - Image suppression (dBc)
      - at least 35
-     - 62.8
-     - 61.7
-     - 64.2
-     - ``phasor``, extracted divider
+     - 64.3
+     - 63.3
+     - 65.7
+     - ``phasor``, extracted blocks
    * - Image suppression, worst of 30 samples (dBc)
      - at least 35
-     - 49.3
+     - 46.9
      -
      -
-     - ``phasor``, extracted divider
+     - ``phasor``, extracted blocks
    * - Carrier leakage before trim, worst of 30 samples (dBc)
      - at least 35
-     - 45.7
+     - 42.1
      -
      -
-     - ``phasor``, extracted divider
+     - ``phasor``, extracted blocks
    * - Quadrature error (degrees)
      - at most 0.7
-     - 0.052
-     - 0.061
-     - 0.043
-     - ``phasor``, extracted divider
+     - 0.066
+     - 0.073
+     - 0.056
+     - ``phasor``, extracted blocks
    * - Quadrature error sigma over 30 samples (degrees)
      - at most 0.3
-     - 0.113
+     - 0.127
      -
      -
-     - ``phasor``, extracted divider
+     - ``phasor``, extracted blocks
    * - Supply current, LO running (mA)
      - at most 20 at tt
-     - 13.37
-     - 13.06
-     - 13.63
-     - ``phasor``, extracted divider
+     - 15.40
+     - 14.54
+     - 16.31
+     - ``phasor``, extracted blocks
    * - Third-order sideband, 10 MHz tones at 1.3 V peak (dBc)
      - at least 45
-     - 53.0
-     - 49.6
-     - 48.5
-     - ``tone``, extracted divider
+     - 53.4
+     - 54.1
+     - 51.5
+     - ``tone``, extracted blocks
+   * - The same with the baseband common mode at 1.4 V (dBc)
+     - at least 45
+     - 53.2
+     - 53.6
+     - 51.3
+     - ``tone``, extracted blocks
    * - Division, 0.5 to 3.2 GHz input
      - 3.99 to 4.01
      - 4.000
      - 4.000
      - 4.000
-     - ``divider``, extracted divider
+     - ``divider``, extracted blocks
    * - Division at 0.5 GHz and -6 dBm
      - 3.99 to 4.01
      - 4.000
      - 4.000
      - 4.000
-     - ``divider``, extracted divider
+     - ``divider``, extracted blocks
    * - Division at 6 GHz input (stretch)
      - 3.99 to 4.01
      - 4.000
      -
      -
-     - ``divider``, extracted divider
+     - ``divider``, extracted blocks
+   * - Least latch swing, 0.5 to 3.2 GHz (V)
+     - at least 0.27
+     - 0.302
+     - 0.309
+     - 0.279
+     - ``divider``, extracted blocks
    * - Divider settling after a 1 us supply ramp (ns)
      - at most 10
      - 0
      - 0
      - 0
-     - ``ramp``, extracted divider
+     - ``ramp``, extracted blocks
    * - Largest npn13G2 collector to emitter voltage, any bench (V)
      - at most 1.5
-     - 1.29
      - 1.31
-     - 1.24
-     - every bench, extracted divider
+     - 1.31
+     - 1.25
+     - every bench, extracted blocks
    * - Phase margin of the bias reference loop (degrees)
      - at least 45
      - 82.6
@@ -198,21 +216,21 @@ fixed-seed samples at tt.
      - ``latch``, schematic
    * - Model image less the transistors' (dB)
      - at most 1.5
-     - 0.02
-     - 0.01
-     - 0.04
-     - ``model``, model against extracted divider
+     - 0.001
+     - 0.001
+     - 0.004
+     - ``model``, model against extracted blocks
    * - Model image suppression (dBc)
      - at least 35 at tt
-     - 62.8
-     - 61.7
-     - 64.1
+     - 64.3
+     - 63.3
+     - 65.7
      - ``model``, model
    * - Model third-order sideband, 500 kHz tones at 1.3 V peak (dBc, stretch)
      - at least 45
-     - 57.7
-     - 50.6
-     - 49.7
+     - 57.8
+     - 67.5
+     - 53.9
      - ``model``, model
    * - Division by the drawn divider alone at 3.2 GHz
      - 3.99 to 4.01
@@ -220,10 +238,23 @@ fixed-seed samples at tt.
      - 4.000
      - 4.000
      - ``divider_alone``, extracted divider
+   * - Output of the drawn mixer alone from 1.0 V DC (mV)
+     - at least 50
+     - 136.4
+     - 116.6
+     - 149.0
+     - ``mixer_alone``, extracted mixer
+   * - Least clock edge of the drawn LO input alone, 0.5 GHz at -6 dBm (V/ns)
+     - at least 5.0
+     - 7.71
+     - 9.46
+     - 6.07
+     - ``lo_input_alone``, extracted LO input
 
-The image figures without mismatch are set by the mixers and the drawn divider, not by numerical
-noise, and the model follows them within 0.05 dB. Its fitted quadrature error is -0.08 degrees at
-tt and its Q over I gain +0.003 dB.
+The image figures without mismatch are set by the drawn mixers and divider, and the model
+follows them within 0.005 dB. Its fitted quadrature error is -0.07 degrees at tt and its Q over I
+gain +0.001 dB. The supply current includes about 2 mA that the level shift sources through the
+baseband pins into the driver.
 
 Curves
 ------
@@ -288,28 +319,29 @@ and the conversion of edge jitter to phase noise.
    * - IF output, IFP - IFN into the IF VGA input (nV/sqrt(Hz))
      - 9.69
      - 9.09
-     - 9.56
+     - 9.58
    * - The same as power into 50 ohm (dBm/Hz)
      - -147.3
      - -147.8
      - -147.4
    * - Latch output, differential (nV/sqrt(Hz))
-     - 5.08
-     - 4.87
-     - 5.09
+     - 5.21
+     - 5.00
+     - 5.23
    * - The same as power into 50 ohm (dBm/Hz)
-     - -152.9
-     - -153.3
-     - -152.9
+     - -152.6
+     - -153.0
+     - -152.6
 
-Against the 160.7 mV output at tt, the IF floor is about -141 dBc/Hz. The source paper gives a
+Against the 136.3 mV output at tt, the IF floor is about -140 dBc/Hz. The source paper gives a
 floor of -160 dBm/Hz for its divide-by-four of asymmetric latches (Malhi et al., "SiGe W-CDMA
 Transmitter for Mobile Terminal Application", IEEE JSSC 2003, section II-B) without naming the
 reference. Read as the same quantity, the latch output's voltage density as power into 50 ohm,
 this estimate is about 7 dB higher. The comparison assumes that reading and sets aside the
 paper's other process, its 760 MHz input and its unknown output level. The poly resistors make
 their full 4kTR in .noise (ratio 1.00 for rppd and rsil), and there is no flicker corner above
-1 MHz (9.5 nV/sqrt(Hz) at 1 MHz).
+1 MHz (9.5 nV/sqrt(Hz) at 1 MHz). The estimate is made on the extracted divider, mixers and LO
+input.
 
 LO absent
 ---------

@@ -4,8 +4,9 @@ Design review
 The plan of islquad was read against the specification before design, and again later. Each
 finding below names its failing case, its severity, the fix (or why there is none) and the test or
 run that covers it, with that cover's state in this revision. Runs are named as the signoff bench
-and corner that make them. Since the divider was drawn, the runs simulate it as extracted from its
-layout and the other blocks as schematics.
+and corner that make them. The runs simulate the divider, the mixers and the LO input as
+extracted from their layouts and the bias and the top as schematics; figures named as the CI run
+come from the whole run of ``.ci/run`` named in ``README.md``.
 
 First review
 ------------
@@ -42,7 +43,7 @@ First review
      - VBLO = VCC - 0.30 V from 0.71 kohm, both bases on 8 ns time constants (4 kohm with 2 pF,
        0.8 kohm with 10 pF), VQB and VBLO decoupled to VCC.
      - ``ramp`` prints ``s2d_lag_mv`` and ``vce_max_v``: at ss_cold the unused base lags by
-       -3.0 mV at the end of the ramp and the largest Vce is 1.31 V (limit 1.5 V).
+       -3.2 mV at the end of the ramp and the largest Vce is 1.31 V (limit 1.5 V).
    * - DR-4
      - Fixed tails with rppd loads moved the latch swing out of its window, and unequal sample and
        hold currents overstressed the followers.
@@ -52,11 +53,11 @@ First review
      - ``divider`` prints every latch's swing in both phases (``swing_*_v``), and the row
        ``latch_swing`` holds the least of them at 0.27 V from 0.5 to 3.2 GHz at every corner. The
        wiring capacitance of the layout took the ff_hot swing up to 6 mV under that floor from
-       1.52 GHz up, so the loads were lengthened from 2.6 to 2.7 um. With the extracted divider at
-       0 dBm (``signoff sim signoff/islquad.toml divider`` at each corner) the least swing is now
-       0.277 to 0.283 V at ff_hot, 0.303 to 0.306 V at tt and 0.314 to 0.323 V at ss_cold, and the
-       largest 0.339 V. At ss_cold the data pairs' forward base-collector bias is 0.34 V between
-       edges and 0.36 V at its peak, and ``vce_divider`` holds at every corner (1.28 V at ss_cold).
+       1.52 GHz up, so the loads were lengthened from 2.6 to 2.7 um. In the CI run named in
+       ``README.md`` the least swing is 0.279 to 0.283 V at ff_hot, 0.302 to 0.307 V at tt and
+       0.309 to 0.324 V at ss_cold. At ss_cold the data pairs' forward base-collector bias is
+       0.34 V between edges and 0.36 V at its peak (read from the latch waveforms of a ``divider``
+       run), and ``vce_divider`` holds at every corner (1.30 V at ss_cold).
    * - DR-5
      - The IF VGA input pair kept a full supply while VCC ramped from 0 V.
      - Serious
@@ -75,9 +76,10 @@ First review
      - Serious
      - 3.5 mV sigma per mixer: each tail is six separate 1,200 um2 units (m would share one
        draw), 3.2 kohm degeneration, quad devices as separate instances.
-     - ``phasor`` prints ``offset_i_mv`` and ``offset_q_mv`` (sigma 2.21 and 2.07 mV over 30
-       samples at tt); ``leakage_mismatch`` worst of 30 samples 45.7 dBc (43.9 dBc at ss_cold and
-       47.1 dBc at ff_hot in ``make mismatch-corners``).
+     - ``phasor`` prints ``offset_i_mv`` and ``offset_q_mv`` (sigma 2.8 and 2.8 mV over 30
+       samples at tt, referred to the pins, since the level shift of R-15 scales the signal by
+       0.84 and adds its own mismatch); ``leakage_mismatch`` worst of 30 samples 42.1 dBc
+       (MM_LEAK in ``make mismatch-corners``).
    * - DR-8
      - Long-gate tails on one bias line gave a 125 ns time constant, so the divider swing lagged
        the ramp.
@@ -90,7 +92,7 @@ First review
      - Serious
      - Gear integration and reltol=1e-4 for every bench, ``minutes`` set on the ramp bench, and the
        ramp run at ss_cold first.
-     - ``ramp`` runs without a stall at every corner, in about 8 minutes a corner on one thread
+     - ``ramp`` runs without a stall at every corner, in about 9 minutes a corner on one thread
        since the start-up noise comes in bursts (R-3); ``minutes`` is 50.
    * - DR-10
      - The baseband pair's headroom was taken at the LO peak, where the quad emitters are
@@ -99,15 +101,16 @@ First review
      - VQB = VCC - 0.35 V, and the phasor bench prints the pair's least Vds - Vdsat over the LO
        cycle.
      - ``phasor`` prints ``pair_headroom_1v0_v`` at 1.0 V DC and ``tone`` prints
-       ``pair_headroom_v`` at its 1.3 V peaks (0.39 and 0.26 V at ss_cold), with the tails' least
-       Vds (0.22 and 0.12 V at ss_cold). The tails run near weak inversion, so 0.12 V holds them
+       ``pair_headroom_v`` at its 1.3 V peaks (0.32 and 0.21 V at ss_cold), with the tails' least
+       Vds (0.44 and 0.34 V at ss_cold, 0.27 V at 1.3 V with the common mode at 1.4 V). The tails
+       run near weak inversion, so 0.12 V would still hold them
        in saturation (R-2).
    * - DR-11
      - The 1 pF coupling into the quad bases left less LO than budgeted.
      - Minor
      - The budget is set at the quad bases: at least 0.23 V peak differential and 10 V/ns.
      - ``phasor`` prints ``lo_amp_*_v`` and ``lo_slew_*_vns``. With the extracted divider the
-       least are 0.320 V (ff_hot) and 10.5 V/ns (ss_cold), so the edge keeps 5% over its budget.
+       least are 0.308 V (ff_hot) and 10.5 V/ns (ss_cold) on the drawn mixers, so the edge keeps 5% over its budget.
    * - DR-12
      - Counting any crossing let an inverted Q LO read 0 degrees, and loose T and f allowed a
        factor of 4 in the output.
@@ -211,8 +214,8 @@ sideband tones, weaker and stronger LO levels, crossed corners and integration s
      - Row ``stability``: the loop is broken at the helper's gate in a bench copy of the bias, a
        replica of the helper keeps the gate's load on the reference node, and .ac gives the phase
        margin. A 5% reference step on the closed loop checks it.
-     - ``bias_loop`` at every corner: 81.9, 82.4 and 81.9 degrees at tt, ss_cold and ff_hot
-       (crossover 45, 49 and 41 MHz), overshoot 1.2%. ``tests/test_bias_loop.py``: passes.
+     - ``bias_loop`` at every corner: 82.6, 83.1 and 82.6 degrees at tt, ss_cold and ff_hot
+       (crossover 52, 57 and 47 MHz), overshoot 1.4%. ``tests/test_bias_loop.py``: passes.
    * - R-2
      - At 1.3 V peak baseband the transistors' third-order sideband was 32.3 dBc at ss_cold,
        because the transfer expands before it clips, and a tanh fit would have hidden it.
@@ -221,9 +224,9 @@ sideband tones, weaker and stronger LO levels, crossed corners and integration s
        (c3 and c5 of either sign). The mixer pairs run at 0.5 mA a side on tails near weak
        inversion with 3.2 kohm of degeneration, so the tails stay saturated at ss_cold and 1.3 V
        gives 0.33 mA of signal current (``doc/linearity.rst``, three recorded attempts).
-     - Project row ``sideband3`` on the ``tone`` bench (10 MHz, 1.3 V peak, every corner): 53.0,
-       49.6 and 48.5 dBc at tt, ss_cold and ff_hot. Stretch row ``model_sideband3`` on the model:
-       57.7, 50.6 and 49.7 dBc. ``tests/test_tone.py`` and ``tests/test_model.py`` (a known
+     - Project row ``sideband3`` on the ``tone`` bench (10 MHz, 1.3 V peak, every corner): 53.4,
+       54.1 and 51.5 dBc at tt, ss_cold and ff_hot with the level shift of R-15. Stretch row
+       ``model_sideband3`` on the model: 57.8, 67.5 and 53.9 dBc. ``tests/test_tone.py`` and ``tests/test_model.py`` (a known
        cubic term gives its sideband, either sign): pass.
    * - R-3
      - A whole CI run took 167 CPU minutes, more than a 2-core machine can run in 120 minutes.
@@ -239,7 +242,9 @@ sideband tones, weaker and stronger LO levels, crossed corners and integration s
        the LO-swap fault now fails the model's row alone (one model run in place of three phasor
        runs) and the divider bench starts counting at 12 ns, as the phasor bench does. The ramp at ff_hot moved by under 0.3 mV in every lag
        and 0.0001 V in ``vce_max_v``; two mismatch samples of the phasor bench moved by 0.02 dB
-       in image and leakage and 0.001 degree in quadrature.
+       in image and leakage and 0.001 degree in quadrature. With the mixers and the LO input drawn
+       and extracted, the image fault back on the phasor bench (R-9), the common-mode row and the
+       two new configurations, the budget is 200 CPU minutes and the whole run took 163.
    * - R-4
      - signoff's LVS does not compare resistor bodies, so a layout fault of a wrong resistor
        length would pass it.
@@ -252,8 +257,8 @@ sideband tones, weaker and stronger LO levels, crossed corners and integration s
      - Minor
      - IREF and IREFL come through kit hv PMOS mirrors from VCC and VCCL, and the ramp prints
        each bias line's lag at the end of the ramp.
-     - ``ramp``: settle 0 ns at every corner. VBND lags by 0.2 mV, VBNM by 0.6 mV and VQB and
-       VBLO by 15 to 17 mV, the last two set by their decoupling to VCC.
+     - ``ramp``: settle 0 ns at every corner. VBND lags by 0.3 mV, VBNM by 0.1 mV and VQB and
+       VBLO by 16 to 19 mV, the last two set by their decoupling to VCC.
    * - R-6
      - The reference pin sits at two gate drops, which leaves the chip's reference source little
        room at 2.7 V.
@@ -301,14 +306,14 @@ input.
      - Serious
      - The LO swap is planted twice: ``q_lo_swapped_image`` fails ``spec:image`` and
        ``q_lo_swapped_model`` fails ``spec:model_image_suppression``.
-     - The faults check of ``signoff/islquad.toml``: STATE_R9
+     - The faults check of ``signoff/islquad.toml``: both caught in the CI run named in ``README.md``. The phasor bench's image turns to -63.1 to -65.5 dBc at the three corners, and the model's to -64.1 dBc at tt.
    * - R-10
      - With the layout's wiring the least latch swing at ff_hot was 0.264 V from 1.52 GHz up,
        under the 0.27 V floor of the swing budget, and no row held it.
      - Serious
      - The latch loads are 2.7 um long instead of 2.6 um, in the schematic and the layout.
      - Project row ``latch_swing`` (``divider.swing_min_v`` at least 0.27 V, 0.5 to 3.2 GHz, every
-       corner): STATE_R10
+       corner): 0.302 V at tt, 0.309 V at ss_cold and 0.279 V at ff_hot, each the least of 0.5 to 3.2 GHz, in the CI run.
    * - R-11
      - Two fault patches applied only through patch's fuzz, so an edit near them could have made
        them land elsewhere.
@@ -331,7 +336,7 @@ input.
      - The ``divider`` bench prints the clock edge (``clock_edge_vns``) and the LO input's largest
        forward base-collector bias (``vbc_lo_input_v``), and the sweep is rerun on the three
        extracted blocks.
-     - ``make lo-sweep``: STATE_R13
+     - ``make lo-sweep``: all 45 points of -6, 0 and +6 dBm, 0.5 to 3.2 GHz and three corners divide by four on the three extracted blocks (``doc/lo_level.rst``).
    * - R-14
      - The 1 pF LO coupling into 3.9 kohm let the LO at the quad bases sag from 0.33 V to 0.21 V
        within each half period.
@@ -339,7 +344,7 @@ input.
      - 7.8 kohm base resistors. The quads' own base current now sets most of the droop, and a
        larger capacitor would slow the followers' edges, so the capacitor stays at 1 pF.
      - ``phasor`` at tt: the LO at the quad bases holds 0.24 V of 0.32 V before each edge, and
-       ``lo_amp_*_v`` and ``lo_slew_*_vns`` stand at STATE_R14.
+       ``lo_amp_*_v`` and ``lo_slew_*_vns`` stand at 0.325 V and 11.1 V/ns at tt, 0.340 V and 10.5 V/ns at ss_cold in the CI run, above the 0.23 V and 10 V/ns of DR-11.
    * - R-15
      - With the baseband common mode 0.1 V low, 1.3 V peak tones gave a third-order sideband of
        30.6 dBc at ss_cold, because the low gate left its tail 0.05 V.
@@ -348,4 +353,4 @@ input.
        the pin's distance from VCC. The first network, at four times the impedance, settled too
        slowly for the phasor windows (``doc/linearity.rst``, ``doc/failures.rst``).
      - Project row ``sideband3_common_low`` (``tone`` at 1.4 V common mode, every corner):
-       STATE_R15
+       53.2, 53.6 and 51.3 dBc at tt, ss_cold and ff_hot in the CI run (53.4, 54.1 and 51.5 dBc at 1.5 V, row ``sideband3``).

@@ -83,18 +83,26 @@ def select(rows, name):
     return found
 
 
-def divider_source(run):
-    """Whether the run simulated the divider from its schematic or as extracted."""
+DRAWN = ("divider", "mixer", "lo_input")
+
+
+def drawn_source(run):
+    """Which drawn blocks the run simulated as extracted and which from their schematics."""
     folder = os.path.join(run, "netlists")
-    if os.path.exists(os.path.join(folder, "divider.schematic.spice")):
-        return "schematic divider"
-    if os.path.exists(os.path.join(folder, "divider.spice")):
-        return "extracted divider"
-    raise PlotError(f"{folder} holds no divider netlist")
+    extracted, schematic = [], []
+    for block in DRAWN:
+        if os.path.exists(os.path.join(folder, f"{block}.spice")):
+            extracted.append(block)
+        elif os.path.exists(os.path.join(folder, f"{block}.schematic.spice")):
+            schematic.append(block)
+        else:
+            raise PlotError(f"{folder} holds no {block} netlist")
+    parts = [f"{kind} {', '.join(blocks)}" for kind, blocks in (("extracted", extracted), ("schematic", schematic)) if blocks]
+    return "; ".join(parts)
 
 
 def source_line(run):
-    return f"{divider_source(run)}, run {os.path.basename(os.path.normpath(run))}"
+    return f"{drawn_source(run)}, run {os.path.basename(os.path.normpath(run))}"
 
 
 def run_folders(run, bench_name):

@@ -20,12 +20,13 @@ TONES = {"tt": {1.3: (249.0, 60.1, 47.2), 0.5: (96.0, 61.0, 70.3), 1.0: (191.0, 
          "ss_cold": {0.5: (83.0, 59.0, 68.0), 1.3: (215.0, 58.7, 44.1)}}
 
 
-def run_folder(tmp_path, values=None, divider="divider.spice"):
+def run_folder(tmp_path, values=None, divider="divider.spice", others=("mixer.spice", "lo_input.spice")):
     run = tmp_path / "datasheet_run"
     (run / "spec").mkdir(parents=True)
     (run / "netlists").mkdir()
-    if divider:
-        (run / "netlists" / divider).write_text("* divider\n")
+    for netlist in (divider, *others):
+        if netlist:
+            (run / "netlists" / netlist).write_text("* block\n")
     if values:
         shutil.copy(os.path.join(CASES, values), run / "spec" / "values.csv")
     return run
@@ -102,16 +103,21 @@ def test_garbled_place_fails(tmp_path):
         plots.division_points(plots.read_values(run))
 
 
-# Source of the divider
+# Source of the drawn blocks
 
-@pytest.mark.parametrize("divider, source", [("divider.spice", "extracted divider"), ("divider.schematic.spice", "schematic divider")])
-def test_divider_source(tmp_path, divider, source):
-    assert plots.source_line(run_folder(tmp_path, divider=divider)) == f"{source}, run datasheet_run"
+@pytest.mark.parametrize("divider, others, source", [
+    ("divider.spice", ("mixer.spice", "lo_input.spice"), "extracted divider, mixer, lo_input"),
+    ("divider.spice", ("mixer.schematic.spice", "lo_input.spice"), "extracted divider, lo_input; schematic mixer"),
+    ("divider.schematic.spice", ("mixer.schematic.spice", "lo_input.schematic.spice"), "schematic divider, mixer, lo_input")])
+def test_drawn_source(tmp_path, divider, others, source):
+    assert plots.source_line(run_folder(tmp_path, divider=divider, others=others)) == f"{source}, run datasheet_run"
 
 
-def test_no_divider_netlist_fails(tmp_path):
+def test_no_block_netlist_fails(tmp_path):
     with pytest.raises(plots.PlotError, match="no divider netlist"):
-        plots.divider_source(run_folder(tmp_path, divider=None))
+        plots.drawn_source(run_folder(tmp_path / "a", divider=None))
+    with pytest.raises(plots.PlotError, match="no mixer netlist"):
+        plots.drawn_source(run_folder(tmp_path / "b", others=("lo_input.spice",)))
 
 
 # Tone runs

@@ -24,65 +24,74 @@ emitter degeneration, so the hold-to-sample handover is fast while both phases s
 ## Results
 
 Every figure below comes from one whole run of `.ci/run` on a clean clone (the run recorded under
-CI time below), which runs `signoff run signoff/islquad.toml` and `signoff run
-signoff/divider.toml`. The divider is simulated as extracted from its layout (capacitance only,
-each transistor's fingers merged) and every other block from its schematic. That run predates
-the drawn mixer, which the benches now also take as extracted from its layout. Model figures come
-from the real-number model, fitted at each corner to its own transistor run. The mismatch figures
-are over 30 fixed-seed samples at tt. The corners are tt (3.0 V, 27 C), ss_cold (ss, 2.7 V,
--40 C, wcs passives and HBTs) and ff_hot (ff, 3.3 V, 85 C, bcs).
+Status), which runs `signoff run` on `signoff/islquad.toml`, `signoff/divider.toml`,
+`signoff/mixer.toml` and `signoff/lo_input.toml`. The divider, the mixers and the LO input are
+simulated as extracted from their layouts (capacitance only, each transistor's fingers merged),
+and the bias and the top with its summing loads from their schematics. Model figures come from
+the real-number model, fitted at each corner to its own transistor run. The mismatch figures are
+over 30 fixed-seed samples at tt. The corners are tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C,
+wcs passives and HBTs) and ff_hot (ff, 3.3 V, 85 C, bcs).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Output from 1.0 V differential DC on I (mV peak differential) | at least 50 | 160.7 | 138.4 | 174.6 | `phasor` |
-| Image suppression (dBc) | at least 35 | 62.8 | 61.7 | 64.2 | `phasor` |
-| Image suppression, worst of 30 samples (dBc) | at least 35 | 49.3 | | | `phasor` |
-| Carrier leakage before trim, worst of 30 samples (dBc) | at least 35 | 45.7 | | | `phasor` |
-| Quadrature error (degrees) | at most 0.7 | 0.052 | 0.061 | 0.043 | `phasor` |
-| Quadrature error sigma over 30 samples (degrees) | at most 0.3 | 0.113 | | | `phasor` |
-| Supply current, LO running (mA) | at most 20 | 13.37 | 13.06 | 13.63 | `phasor` |
-| Third-order sideband, 10 MHz tones at 1.3 V peak (dBc) | at least 45 | 53.0 | 49.6 | 48.5 | `tone` |
+| Output from 1.0 V differential DC on I (mV peak differential) | at least 50 | 136.3 | 116.7 | 148.6 | `phasor` |
+| Image suppression (dBc) | at least 35 | 64.3 | 63.3 | 65.7 | `phasor` |
+| Image suppression, worst of 30 samples (dBc) | at least 35 | 46.9 | | | `phasor` |
+| Carrier leakage before trim, worst of 30 samples (dBc) | at least 35 | 42.1 | | | `phasor` |
+| Quadrature error (degrees) | at most 0.7 | 0.066 | 0.073 | 0.056 | `phasor` |
+| Quadrature error sigma over 30 samples (degrees) | at most 0.3 | 0.127 | | | `phasor` |
+| Supply current, LO running (mA) | at most 20 at tt | 15.40 | 14.54 | 16.31 | `phasor` |
+| Third-order sideband, 10 MHz tones at 1.3 V peak (dBc) | at least 45 | 53.4 | 54.1 | 51.5 | `tone` |
+| The same with the baseband common mode at 1.4 V (dBc) | at least 45 | 53.2 | 53.6 | 51.3 | `tone` |
 | Division, 0.5 to 3.2 GHz input | 3.99 to 4.01 | 4.000 | 4.000 | 4.000 | `divider` |
 | Division at 6 GHz input (stretch) | 3.99 to 4.01 | 4.000 | | | `divider` |
 | Division at 0.5 GHz and -6 dBm | 3.99 to 4.01 | 4.000 | 4.000 | 4.000 | `divider` |
+| Least latch swing, 0.5 to 3.2 GHz (V) | at least 0.27 | 0.302 | 0.309 | 0.279 | `divider` |
 | Divider settling after a 1 us supply ramp (ns) | at most 10 | 0 | 0 | 0 | `ramp` |
 | Phase margin of the bias reference loop (degrees) | at least 45 | 82.6 | 83.1 | 82.6 | `bias_loop` |
 | LO tail current from VBND (mA) | 0.6 to 1.0 | 0.811 | 0.782 | 0.833 | `bias_loop` |
-| Largest npn13G2 collector to emitter voltage (V) | at most 1.5 | 1.29 | 1.31 | 1.24 | every bench |
+| Largest npn13G2 collector to emitter voltage, any bench (V) | at most 1.5 | 1.31 | 1.31 | 1.25 | every bench |
 | Sample over hold transconductance of the latch | at least 2 | 2.65 | 2.87 | 2.45 | `latch` |
-| Model image less the transistors' (dB) | at most 1.5 | 0.02 | 0.01 | 0.04 | `model` |
-| Model image suppression (dBc) | at least 35 at tt | 62.8 | 61.7 | 64.1 | `model` |
-| Model third-order sideband, 500 kHz tones at 1.3 V peak (dBc, stretch) | at least 45 | 57.7 | 50.6 | 49.7 | `model` |
+| Model image less the transistors' (dB) | at most 1.5 | 0.001 | 0.001 | 0.004 | `model` |
+| Model image suppression (dBc) | at least 35 at tt | 64.3 | 63.3 | 65.7 | `model` |
+| Model third-order sideband, 500 kHz tones at 1.3 V peak (dBc, stretch) | at least 45 | 57.8 | 67.5 | 53.9 | `model` |
 | Division by the divider alone at 3.2 GHz (`signoff/divider.toml`) | 3.99 to 4.01 | 4.000 | 4.000 | 4.000 | `divider_alone` |
+| Output of the mixer alone, 1.0 V DC (mV, `signoff/mixer.toml`) | at least 50 | 136.4 | 116.6 | 149.0 | `mixer_alone` |
+| Least clock edge of the LO input alone, 0.5 GHz at -6 dBm (V/ns, `signoff/lo_input.toml`) | at least 5.0 | 7.71 | 9.46 | 6.07 | `lo_input_alone` |
 
-The image figures without mismatch are set by the mixers and the drawn divider's small
-quadrature error, and the model follows them within 0.05 dB. The largest collector to emitter
-voltage is seen in the phasor bench and the supply ramp at ss_cold, and on the IF VGA input pair
-in the mismatch samples (1.35 V at most).
+The image figures without mismatch are set by the drawn mixers and divider, and the model follows
+them within 0.005 dB. The largest collector to emitter voltage is the IF VGA input pair's in the
+tone bench at tt (1.314 V) and the supply ramp's and the model run's at ss_cold (1.31 V). Each
+drawn block also passes DRC and LVS in its own configuration, where LVS catches its planted
+wiring fault.
 
 Other figures of the same run, at tt unless named:
 
 | Figure | Value |
 |---|---|
-| Wanted sideband at 1.3 V peak (10 MHz tones) | 210.4 mV (182.1 mV at ss_cold, 227.9 mV at ff_hot) |
-| LO at the quad bases, peak differential, and its edge at the crossing | 0.335 V, 11.2 V/ns (ss_cold 0.346 V, 10.7 V/ns) |
-| Least latch swing per side, either phase, 0.5 to 3.2 GHz | 0.292 V (ss_cold 0.307 V, ff_hot 0.264 V, under the 0.27 V floor of the swing budget from 1.52 GHz up) |
-| Baseband pair's least Vds - Vdsat, 1.0 V DC and 1.3 V peak tones | 0.67 V and 0.54 V (ss_cold 0.39 V and 0.26 V) |
-| Mixer tails' least Vds, 1.0 V DC and 1.3 V peak tones | 0.31 V and 0.20 V (ss_cold 0.22 V and 0.12 V) |
-| Input-referred offset sigma over 30 samples, I and Q mixers | 2.21 mV and 2.07 mV |
-| Q over I gain sigma over 30 samples | 0.025 dB |
-| Fitted model at tt: quadrature error, Q over I gain, c3 and c5 of I | -0.082 degrees, +0.003 dB, -0.0035 and +0.0002 per V^2 and V^4 |
+| Wanted sideband at 1.3 V peak (10 MHz tones) | 180.2 mV (155.0 mV at ss_cold, 195.6 mV at ff_hot) |
+| LO at the quad bases, peak differential, and its edge at the crossing | 0.325 V, 11.1 V/ns (ss_cold 0.340 V, 10.5 V/ns) |
+| Clock edge at the latches, 0.5 GHz and -6 dBm | 7.5 V/ns (ss_cold 9.3 V/ns, ff_hot 5.8 V/ns) |
+| Largest forward base-collector bias in the LO input, 0.5 to 3.2 GHz | 0.36 V (ss_cold 0.39 V, ff_hot 0.32 V) |
+| Baseband pair's least Vds - Vdsat, 1.0 V DC and 1.3 V peak tones | 0.55 V and 0.45 V (ss_cold 0.32 V and 0.21 V) |
+| Mixer tails' least Vds, 1.0 V DC and 1.3 V peak tones | 0.56 V and 0.47 V (ss_cold 0.44 V and 0.34 V, and 0.27 V with the common mode at 1.4 V) |
+| Input-referred offset sigma over 30 samples, I and Q mixers | 2.8 mV and 2.8 mV |
+| Q over I gain sigma over 30 samples | 0.026 dB |
+| Fitted model at tt: quadrature error, Q over I gain, c3 and c5 of I | -0.070 degrees, +0.001 dB, -0.0028 and -0.0002 per V^2 and V^4 |
 | Bias loop crossover, DC loop gain and overshoot of a 5% reference step | 51.7 MHz, 32.3 dB, 1.4% |
-| Mixer tail unit current from VBNM | 84.2 uA (82.3 uA at ss_cold, 86.1 uA at ff_hot) |
-| Lag at the end of the supply ramp: S2D unused base, VBND, VBNM, VQB, VBLO, IREF | -3.1, -0.2, -0.1, -17.9, -18.3 and -0.7 mV |
-| Divider area (drawn) | 11,508 um2 |
+| Mixer tail unit current from VBNM | 84.2 uA (82.4 uA at ss_cold, 86.1 uA at ff_hot) |
+| Lag at the end of the supply ramp: S2D unused base, VBND, VBNM, VQB, VBLO, IREF | -3.2, -0.3, -0.1, -17.4, -17.9 and -0.7 mV |
+| Drawn area and wiring capacitance: divider, mixer, LO input | 11,508, 51,386 and 17,001 um2; 538, 3,074 and 408 fF |
+
+The supply current includes about 2 mA that the mixers' level shift sources through the four
+baseband pins into the baseband driver.
 
 The datasheet (`doc/datasheet.rst`) adds the main curves, the noise estimate and the behaviour
 with the LO absent. The LO level sweep (`make lo-sweep`, `doc/lo_level.rst`), the crossed
 corners and the mismatch samples at ss_cold and ff_hot (`make crossings`, `make
-mismatch-corners`, `doc/crossings.rst`), the mixer's linearity attempts (`doc/linearity.rst`)
-and the datasheet's records (`make datasheet`, `make noise`, `make lo-absent`) are made outside
-CI; each document names its run.
+mismatch-corners`, `doc/crossings.rst`), the mixer's linearity and common-mode attempts
+(`doc/linearity.rst`) and the datasheet's records (`make datasheet`, `make noise`,
+`make lo-absent`) are made outside CI; each document names its run.
 
 ## Using it
 
@@ -133,7 +142,7 @@ tone bench at 0.5, 0.8, 1.0 and 1.3 V peak), `make noise` (the noise estimate) a
 |---|---|
 | VCC, GND | 2.7 to 3.3 V, -40 to 85 C |
 | LO | 0.5 to 3.2 GHz sine from 50 ohm, 0 dBm; 1.52 GHz in use |
-| BBIP, BBIN, BBQP, BBQN | 1.5 V common mode, 1.0 V differential nominal, 1.3 V peak |
+| BBIP, BBIN, BBQP, BBQN | 1.5 V common mode (1.4 to 1.6 V), 1.0 V differential nominal, 1.3 V peak; each pin sources about 0.5 mA into the driver |
 | IFP, IFN | 380 MHz differential, common mode VCC - 0.25 V, into the IF VGA input pair |
 | IREF | 100 uA pushed into the pin, which sits at 2.02 V at tt (2.19 V at ss_cold, 1.86 V at ff_hot) |
 
@@ -150,10 +159,10 @@ alone, fed through a kit hv PMOS mirror and loaded by real copies of the tails i
 
 | Bench | Stimulus | Figures |
 |---|---|---|
-| `phasor` | LO at 1.52 GHz; baseband windows zero, +I, -I, +Q, -Q at 1.0 V differential DC, stepped in 1 ns | `out_mv`, `image_dbc`, `leakage_dbc`, `lo_error_deg`, `idd_ma`, each mixer's input-referred offset, LO amplitude and edge rate at the quad bases, the baseband pair's headroom, `iref_v` |
-| `tone` | LO at 1.52 GHz; I = cos and Q = sin at 10 MHz and `peak` (1.3 V peak differential), one tone period from 12 ns | `wanted_mv`, `image_dbc`, `sideband3_dbc` (at f_LO/4 + 3 f_bb), `carrier_dbc`, the baseband pair's headroom at the tone's peaks |
+| `phasor` | LO at 1.52 GHz; baseband windows zero, +I, -I, +Q, -Q at 1.0 V differential DC, stepped in 1 ns and settled for 8 ns | `out_mv`, `image_dbc`, `leakage_dbc`, `lo_error_deg`, `idd_ma`, each mixer's input-referred offset, LO amplitude and edge rate at the quad bases, the baseband pair's headroom, `iref_v` |
+| `tone` | LO at 1.52 GHz; I = cos and Q = sin at 10 MHz and `peak` (1.3 V peak differential) about `common` (1.5 V, and 1.4 V for row `sideband3_common_low`), one tone period from 12 ns | `wanted_mv`, `image_dbc`, `sideband3_dbc` (at f_LO/4 + 3 f_bb), `carrier_dbc`, the baseband pair's headroom at the tone's peaks |
 | `model` | The transistors through the phasor bench's five windows and DC steps of 0.5 and 1.3 V on I and on Q; then the fitted model in Icarus with 500 kHz tones at 1.0 and 1.3 V peak | `image_error_db`, `model_image_dbc`, `sideband3_dbc`, the fitted parameters, `vce_max_v` of its transistor run |
-| `divider` | LO at 0.5 to 3.2 GHz (6 GHz at tt) and at `lo_dbm` (0 dBm, and -6 dBm at 0.5 GHz), baseband at common mode | `ratio`, every latch's swing in its sample and hold phases |
+| `divider` | LO at 0.5 to 3.2 GHz (6 GHz at tt) and at `lo_dbm` (0 dBm, and -6 dBm at 0.5 GHz), baseband at common mode | `ratio`, every latch's swing in its sample and hold phases and the least of them (`swing_min_v`), the clock edge at the latches (`clock_edge_vns`), the LO input's largest forward base-collector bias (`vbc_lo_input_v`) |
 | `ramp` | VCC, the reference currents (through hv PMOS mirrors from the ramping supply) and the baseband rise from zero in 1 us with the LO running | `settle_ns`, the lag of the S2D base and of every bias line at the end of the ramp |
 | `latch` | Sample and hold pairs on their own 0.8 mA tails | `gm_ratio`, sample over hold transconductance |
 | `bias_loop` | The reference loop broken at the helper's gate in a copy of the bias, .ac; a 5% reference step on the closed loop | `phase_margin_deg`, `crossover_mhz`, `loop_gain_db`, `step_overshoot_pct`, `lo_tail_ma`, `mixer_tail_ua` |
@@ -161,15 +170,17 @@ alone, fed through a kit hv PMOS mirror and loaded by real copies of the tails i
 | `lo_input_alone` | The extracted LO input alone, a 0.5 GHz sine at -6 dBm from 50 ohm, VBND and VBLO from the bias block on 100 uA, the extracted divider and both mixers as load | `edge_v_per_ns`, the least of `edge_rise_v_per_ns` and `edge_fall_v_per_ns` (CKP - CKN at its zero crossings), `vce_max_v` |
 | `mixer_alone` | The extracted mixer alone on the summing loads and the IF VGA input, bias from the bias block, LO at 380 MHz from copies of the LO followers driven at the latch outputs' levels through the latch load; 1.0 V differential DC baseband of each sign through 100 ohm per pin | `out_mv` (from the two windows' difference, so that the LO feedthrough cancels), `feedthrough_mv`, `lo_amp_v`, `vce_max_v` |
 
-Four faults are planted in copies of the project by signoff, and each must fail its row:
+Six faults are planted in copies of the project by signoff, and each must fail its row:
 
 | Fault | Patch | Fails |
 |---|---|---|
-| The Q mixer's LO pair swapped at the top | `tests/faults/q_lo_swapped.patch` | `model_image_suppression`: the model bench's transistor image turns to -53 dBc, and the model fitted to it follows (its quadrature error turns to about 180 degrees) |
+| The Q mixer's LO pair swapped at the top | `tests/faults/q_lo_swapped.patch` | `image` (the phasor bench's image turns to -63 to -65 dBc) and, as a second entry, `model_image_suppression` (the model fitted to the faulty transistors follows, -64 dBc at tt) |
 | The VBND line's diode in the bias drawn four times too wide | `tests/faults/bias_vbnd_diode_wide.patch` | `bias_lo_tail` (the LO tails fall to about half) |
 | One latch's hold-pair bases exchanged in the layout | `tests/faults/divider_hold_swap.patch` | `lvs` of `signoff/divider.toml` |
 | The LO input's first limiting stage with its outputs crossed into the second in the layout | `tests/faults/lo_input_limiter_crossed.patch` | `lvs` of `signoff/lo_input.toml` |
 | The mixer's OUTN pair with its two bases exchanged in the layout | `tests/faults/mixer_quad_bases_swapped.patch` | `lvs` of `signoff/mixer.toml` |
+
+`tests/test_fault_patches.py` checks that every patch applies to the current sources with no fuzz.
 
 A phasor is (2/T) times the integral of v(IFP) - v(IFN) times exp(-j w t) over four IF periods,
 with t counted from the LO source. With P_I = (P(+I) - P(-I))/2 and P_Q alike, the image figure is
@@ -178,18 +189,18 @@ modulator gives a large positive figure. Leakage is 20 log10(|P(+I)| / |P(zero)|
 
 ## Status
 
-The whole circuit is transistors and works at every corner that CI runs, with the divider as
-extracted from its layout, and the real-number model agrees with it at every corner. Every row
-of the specification is met and `signoff/pending` lists nothing. The baseband offset-trim DAC
-with its carrier-leakage search is a later extension.
+The whole circuit is transistors and works at every corner that CI runs, with the divider, the
+mixers and the LO input as extracted from their layouts, and the real-number model agrees with it
+at every corner. Every row of the specification and every project row is met. `signoff/pending`
+lists the parts not built yet: the baseband offset-trim DAC with its carrier-leakage search, the
+enable and the serial control register. The bias and the top are not drawn yet.
 
-CI (`.ci/run`) installs its packages, builds the layout, the extraction and the bench files, runs
-the tests, runs `signoff run` whole on every configuration in `signoff/`, and
-prints `signoff/pending` and the time it used. The whole run on a clean clone that made the
-figures above took 25 minutes of wall time and 135 CPU minutes on 8 cores, within the budget of
-170 CPU minutes that keeps a 2-core machine inside CI's 120 minutes. The 33 phasor runs (30 of
-them mismatch samples) take about half of it, the three supply ramps about a quarter, and the
-divider, model and tone runs and the faults the rest. With all 8 cores busy a run costs more
-CPU time than alone (the ramp at tt took 610 s alone and 691 s in an earlier whole run), so two
-whole runs of one commit printed 168 and 172 CPU minutes before the LO-swap fault was aimed at
-the model's row alone.
+CI (`.ci/run`) installs its packages, builds the layouts, the extractions and the bench files,
+runs the tests, runs `signoff run` whole on every configuration in `signoff/`, and prints
+`signoff/pending` and the time it used. The whole run on a clean clone that made the figures
+above (commit 0f0dfd3) took 31 minutes of wall time and 163 CPU minutes on 8 cores, within the
+budget of 200 CPU minutes that keeps a 2-core machine inside CI's 120 minutes. Every
+configuration ended SIGNOFF PASS. The 33 phasor runs (30 of them mismatch samples) take about
+two fifths of the CPU time, the three supply ramps about a sixth, and the divider, tone and model
+runs, the faults and the three drawn blocks' own configurations the rest. A run costs more CPU
+time with all 8 cores busy than alone, so the printed CPU minutes vary from run to run.
