@@ -18,7 +18,7 @@ DRAWN = divider mixer lo_input
 LAYOUTS = divider mixer lo_input
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p $(@D)
 	$(KLAYOUT_PYTHON) $< $@
 

@@ -1,23 +1,10 @@
 # Divider layout
 
-import os
 import sys
 
-tech = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
-sys.path[:0] = [tech, os.path.join(tech, "pycell4klayout-api/source/python")]
+from draw import hwire, label, layout, npn, pcell, place, pya, rect, vias, vwire, write
 
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
-
-KIT_CELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/divider.gds"
-
-layout = pya.Layout()
-layout.dbu = 0.001
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "M1": (8, 0), "M2": (10, 0), "M3": (30, 0),
-          "M4": (50, 0), "M5": (67, 0), "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0),
-          "M1.text": (8, 25), "M2.text": (10, 25), "M3.text": (30, 25)}
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
 # Rows (y of device centres and edges, um)
 Y_UPPER = 0.0
@@ -28,54 +15,8 @@ Y_GND = (-36.0, -34.0)
 Y_RISERS = 11.4           # risers of the latch cells end here, the bus starts above
 BUS = {"m_p": 12.2, "m_n": 13.6, "s2p": 15.0, "s2n": 16.4, "s1n": 17.8, "s1p": 19.2}
 CLOCK = {"branch_ckp": -17.2, "branch_ckn": -18.6, "trunk_ckp": -20.0, "trunk_ckn": -21.4}
-TRACK = 0.6
 LATCH_PITCH = 32.0
 HALF_WIDTH = 102.0
-
-
-def rect(cell, name, x1, y1, x2, y2):
-    cell.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def hwire(cell, name, x1, x2, y, width=TRACK):
-    rect(cell, name, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
-
-
-def vwire(cell, name, x, y1, y2, width=TRACK):
-    rect(cell, name, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
-
-
-def vias(cell, x, y, low, high, width=0.6, height=0.6):
-    """Stack of vias from metal low to metal high, with cuts filling a width by height pad."""
-    count_x = max(1, int((width - 0.2 + 0.26) // 0.45))
-    count_y = max(1, int((height - 0.2 + 0.26) // 0.45))
-    for level in range(low, high):
-        for i in range(count_x):
-            for j in range(count_y):
-                cx = x + (i - (count_x - 1) / 2) * 0.45
-                cy = y + (j - (count_y - 1) / 2) * 0.45
-                rect(cell, f"Via{level}", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
-    for level in range(low, high + 1):
-        rect(cell, f"M{level}", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-
-def label(cell, name, text, x, y):
-    cell.shapes(layer[name]).insert(pya.DText(text, x, y))
-
-
-# Read the kit's npn13G2
-kit = pya.Layout()
-kit.read(KIT_CELLS)
-npn = layout.create_cell("npn13G2")
-npn.copy_tree(kit.cell("npn13G2"))
-
-
-def pcell(name, **params):
-    return layout.create_cell(name, "SG13_dev", params)
-
-
-def place(cell, device, x, y, orientation=pya.DTrans.R0):
-    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(orientation, float(x), float(y))))
 
 
 def mirrored(cell):
@@ -332,6 +273,4 @@ for text, name, x, y in (("VCC", "M1.text", 0, 9.9), ("GND", "M1.text", 0, -35.6
                          ("LOQP", "M3.text", 93.5, -6), ("LOQN", "M3.text", 74.5, -6)):
     label(top, name, text, x, y)
 
-os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
-layout.write(OUTPUT)
-print(f"wrote {OUTPUT}")
+write(OUTPUT)
