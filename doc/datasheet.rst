@@ -298,7 +298,7 @@ The counter divides by four up to 12 GHz at 0 dBm, but its latch swing falls und
 above 6 GHz and to tens of millivolts at 10 to 12 GHz, so do not rely on it beyond 6 GHz. The
 third-order sideband is 58 to 59 dBc at 1.0 V peak and 48.5 to 53.0 dBc at 1.3 V. The W-CDMA
 baseband ends below 2 MHz, where the pairs' source capacitance plays no part. At a 20 MHz tone
-the sideband at 1.3 V reads 46.0 dBc at tt (``doc/linearity.rst``).
+the sideband at 1.3 V reads 47.0 dBc at tt (run ``build/records/tone_20mhz``, ``doc/linearity.rst``).
 
 Noise estimate
 --------------
@@ -347,12 +347,12 @@ LO absent
 ---------
 
 With the LO source at 0 V through its 50 ohm and 1.0 V differential DC on I (``make lo-absent``,
-run ``build/records/lo_absent``), the S2D's own offset holds the clock at one level (80 mV at tt,
-129 mV at ss_cold), and the divider stands still at tt and at ss_cold. The IF output then carries
-2 to 3.5 uV at 380 MHz. At ff_hot the clock offset is smaller (66 mV) and the counter runs free at
-1.93 GHz at its outputs with 0.27 to 0.29 V per side, which puts 182 mV peak of 1.93 GHz on the
-IF output. Whether it stops or runs depends on the S2D offset and the corner, so when the LO is
-off, disable the IF chain that follows rather than rely on a quiet output.
+run ``build/records/lo_absent``, extracted blocks), the S2D's own offset holds the clock at one
+level (81 mV at tt, 128 mV at ss_cold), and the divider stands still at tt and at ss_cold. The IF
+output then carries 8 to 9 uV at 380 MHz. At ff_hot the clock offset is smaller (68 mV) and the
+counter runs free at 1.45 GHz at its outputs with 0.28 to 0.30 V per side, which puts 155 mV peak
+of 1.45 GHz on the IF output. Whether it stops or runs depends on the S2D offset and the corner,
+so when the LO is off, disable the IF chain that follows rather than rely on a quiet output.
 
 Real-number model
 -----------------

@@ -14,7 +14,8 @@ Clock edges
 
 The slowest and weakest LO gives the slowest clock, because a sine at 0.5 GHz and -6 dBm puts
 only about 0.5 V/ns on the input base. At the latches' clock pairs it becomes the differential
-edge below, read from an earlier run of the sweep on the schematic divider.
+edge below (``clock_edge_vns`` of the ``divider`` bench, the least of the rising and falling
+edges), read from the sweep below on the three extracted blocks.
 
 .. list-table::
    :header-rows: 1
@@ -22,15 +23,21 @@ edge below, read from an earlier run of the sweep on the schematic divider.
    * - Corner
      - -6 dBm (V/ns)
      - 0 dBm (V/ns)
+     - +6 dBm (V/ns)
    * - tt
-     - 8.0
-     - 10.5
+     - 7.5
+     - 10.4
+     - 10.6
    * - ss_cold
-     - 9.0
-     - 10.9
+     - 9.3
+     - 10.4
+     - 9.9
    * - ff_hot
-     - 6.8
-     - 10.1
+     - 5.8
+     - 8.7
+     - 10.8
+
+Over the whole sweep the least edge is 5.8 V/ns, at ff_hot, 0.5 GHz and -6 dBm.
 
 With one limiting stage the edge at ff_hot was 2.8 V/ns at -6 dBm, and the counter divided by 1.3
 (see ``doc/failures.rst``). The row ``lo_margin`` of ``signoff/islquad.toml`` holds the division
@@ -77,11 +84,11 @@ on the extracted LO input.
      - 6.06
      - 1.12
 
-The edges under Clock edges were read on the schematic divider. The extracted divider's clock
-wiring brings the least edge at ff_hot from 6.8 down to 6.1 V/ns, while the layout of the LO
-input itself costs little: with its schematic in the same bench
+The layout of the LO input itself costs little: with its schematic in the same bench
 (``signoff sim signoff/lo_input.toml lo_input_alone --schematic``) the least edges are 7.75, 9.46
-and 6.11 V/ns at tt, ss_cold and ff_hot.
+and 6.11 V/ns at tt, ss_cold and ff_hot. In the whole circuit the edge at the latches reads 7.5,
+9.3 and 5.8 V/ns at 0.5 GHz and -6 dBm (Clock edges above), so at ff_hot it stays 16% over the
+5.0 V/ns floor of row ``lo_input_alone``.
 
 Forward base-collector bias
 ---------------------------
@@ -89,9 +96,11 @@ Forward base-collector bias
 With a load under the LO-side device, its base rose 0.6 to 0.7 V above its collector at the
 +6 dBm peak. With the collector tied to VCC, the junction now sees at most the LO peak less the
 0.3 V that VBLO sits below VCC, which is 0.32 V at +6 dBm and 0.02 V at 0 dBm. In the limiting
-stages the forward bias is the swing of the stage before plus its overshoot at the edge. Over the
-earlier schematic sweep it reached 0.30 V at ff_hot, 0.33 V at tt and 0.36 V at ss_cold, where a
-junction at -40 C conducts nothing at that bias.
+stages the forward bias is the swing of the stage before plus its overshoot at the edge. The
+``divider`` bench prints the largest forward base-collector bias of any npn13G2 of the LO input
+(``vbc_lo_input_v``). Over the sweep it reaches 0.33 V at ff_hot, 0.36 V at tt and 0.40 V at
+ss_cold, each at +6 dBm and the upper frequencies. The largest sits at -40 C, where a junction
+conducts nothing at that bias.
 
 Sweep
 -----
@@ -101,7 +110,8 @@ extracted from their layouts and the other blocks as schematics, as CI does, at 
 ff_hot, at 0.5, 1.0, 1.52, 2.4 and 3.2 GHz and at -6, 0 and +6 dBm (the deck parameter
 ``lo_dbm``), and leaves its runs in ``build/records/lo_sweep``. Every one of the 45
 points divides by four. The table gives the division ratio and the largest npn13G2 collector to
-emitter voltage of the bench, from a sweep made while the divider was the only drawn block.
+emitter voltage of the bench, from the sweep on the divider, the mixers and the LO input as
+extracted from their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -119,132 +129,118 @@ emitter voltage of the bench, from a sweep made while the divider was the only d
      - 4.000
      - 4.000
      - 4.000
+     - 1.22
+     - 1.21
      - 1.20
-     - 1.19
-     - 1.18
-
    * - tt
-     - 1.0
+     - 1
      - 4.000
      - 4.000
      - 4.000
+     - 1.21
      - 1.20
      - 1.19
-     - 1.18
-
    * - tt
      - 1.52
      - 4.000
      - 4.000
      - 4.000
+     - 1.20
+     - 1.20
      - 1.19
-     - 1.19
-     - 1.18
-
    * - tt
      - 2.4
      - 4.000
      - 4.000
      - 4.000
-     - 1.19
-     - 1.19
-     - 1.19
-
+     - 1.22
+     - 1.22
+     - 1.22
    * - tt
      - 3.2
      - 4.000
      - 4.000
      - 4.000
-     - 1.19
-     - 1.19
-     - 1.19
-
+     - 1.20
+     - 1.20
+     - 1.20
    * - ss_cold
      - 0.5
+     - 4.000
+     - 4.000
+     - 4.000
+     - 1.30
+     - 1.28
+     - 1.27
+   * - ss_cold
+     - 1
+     - 4.000
+     - 4.000
+     - 4.000
+     - 1.29
+     - 1.28
+     - 1.27
+   * - ss_cold
+     - 1.52
      - 4.000
      - 4.000
      - 4.000
      - 1.28
+     - 1.28
      - 1.27
-     - 1.27
-
-   * - ss_cold
-     - 1.0
-     - 4.000
-     - 4.000
-     - 4.000
-     - 1.27
-     - 1.27
-     - 1.27
-
-   * - ss_cold
-     - 1.52
-     - 4.000
-     - 4.000
-     - 4.000
-     - 1.27
-     - 1.27
-     - 1.27
-
    * - ss_cold
      - 2.4
      - 4.000
      - 4.000
      - 4.000
-     - 1.27
-     - 1.27
-     - 1.27
-
+     - 1.28
+     - 1.28
+     - 1.28
    * - ss_cold
      - 3.2
      - 4.000
      - 4.000
      - 4.000
-     - 1.27
-     - 1.27
-     - 1.27
-
+     - 1.28
+     - 1.28
+     - 1.28
    * - ff_hot
      - 0.5
      - 4.000
      - 4.000
      - 4.000
+     - 1.13
+     - 1.13
      - 1.12
-     - 1.11
-     - 1.11
-
    * - ff_hot
-     - 1.0
+     - 1
      - 4.000
      - 4.000
      - 4.000
+     - 1.13
      - 1.12
-     - 1.11
-     - 1.10
-
+     - 1.12
    * - ff_hot
      - 1.52
      - 4.000
      - 4.000
      - 4.000
-     - 1.11
-     - 1.11
-     - 1.10
-
+     - 1.13
+     - 1.12
+     - 1.12
    * - ff_hot
      - 2.4
      - 4.000
      - 4.000
      - 4.000
-     - 1.11
-     - 1.10
-     - 1.10
-
+     - 1.14
+     - 1.14
+     - 1.15
    * - ff_hot
      - 3.2
      - 4.000
      - 4.000
      - 4.000
+     - 1.12
      - 1.11
-     - 1.10
-     - 1.10
+     - 1.11

@@ -122,7 +122,9 @@ The records outside CI are make targets: `make lo-sweep` (LO level from -6 to +6
 `make crossings` (crossed corners of `records/crossings.toml`), `make mismatch-corners`
 (30 samples at ss_cold and ff_hot), `make datasheet` (the datasheet's curves, among them the
 tone bench at 0.5, 0.8, 1.0 and 1.3 V peak), `make noise` (the noise estimate) and
-`make lo-absent`. The last two use `records/datasheet.toml`. Each takes `JOBS=N` for its cores.
+`make lo-absent`, and `make common-mode` (the tone bench with the baseband common mode at 1.4 and
+1.6 V). `make noise` and `make lo-absent` use `records/datasheet.toml`. Each takes `JOBS=N` for
+its cores.
 
 | Path | Contents |
 |---|---|
@@ -130,7 +132,7 @@ tone bench at 0.5, 0.8, 1.0 and 1.3 V peak), `make noise` (the noise estimate) a
 | `benches/` | ngspice decks: `phasor`, `tone`, `divider`, `ramp`, `latch`, `divider_alone`, `lo_input_alone`, `lo_absent`, the bias loop's and the noise estimate's circuits, and `kick.py`, which writes the start-up noise |
 | `measure/` | The benches' measurement scripts, which read each run's raw file, and the command benches `bias_loop`, `model` and `noise` |
 | `model/` | The real-number SystemVerilog model `islquad.sv`, its self-checking testbench and the tone top that the model bench runs |
-| `layout/` | The klayout.db scripts of the divider, the mixer and the LO input, their plot, and the finger merge of their extractions |
+| `layout/` | The klayout.db scripts of the divider, the mixer and the LO input with their shared drawing primitives (`draw.py`), their plot, and the finger merge of their extractions |
 | `tests/` | Known-answer tests of the scripts, and the planted faults (`tests/faults/`) |
 | `signoff/` | The sign-off configurations, the locked limits and the list of open items |
 | `records/` | The crossed corners and the datasheet's extra benches, for runs outside CI |
