@@ -43,11 +43,11 @@ You run the crossings with ``make crossings``. It runs each block's shortest ben
 crossing, with the drawn blocks as extracted from their layouts and the other blocks as schematics:
 ``latch`` (the latch pairs), ``divider`` at 0.5 and 3.2 GHz (``lo_input`` and the divider, at
 0 dBm and at the -6 dBm of row ``lo_margin``), ``phasor`` without mismatch samples (mixers,
-bias and the whole circuit) and ``tone`` (the mixers' linearity at 1.3 V peak). The runs are
+bias and the whole circuit) and ``tone`` (the mixers' linearity at 1.3 V peak, with the common mode at 1.5 and 1.4 V).
+The runs are
 left in
 ``build/records/crossings`` and ``build/records/crossings_divider``. Every row holds at every
-crossing. The supply current is specified at tt only and is given for information. The figures
-below were made while the divider was the only drawn block.
+crossing. The supply current is specified at tt only and is given for information.
 
 .. list-table::
    :header-rows: 1
@@ -61,52 +61,52 @@ below were made while the divider was the only drawn block.
      - Bench
    * - Output from 1.0 V differential DC on I (mV)
      - at least 50
-     - 138.8
-     - 173.9
-     - 124.2
-     - 192.9
+     - 117.1
+     - 147.7
+     - 104.5
+     - 164.8
      - ``phasor``
    * - Image suppression (dBc)
      - at least 35
-     - 62.2
-     - 63.6
-     - 72.3
-     - 63.7
+     - 63.2
+     - 65.6
+     - 65.0
+     - 64.6
      - ``phasor``
    * - Quadrature error (degrees)
      - at most 0.7
-     - 0.059
-     - 0.043
-     - 0.046
-     - 0.058
+     - 0.071
+     - 0.057
+     - 0.054
+     - 0.072
      - ``phasor``
    * - Supply current, LO running (mA)
      - at most 20 at tt
-     - 13.45
-     - 13.31
-     - 13.10
-     - 13.60
+     - 15.70
+     - 15.08
+     - 14.90
+     - 15.80
      - ``phasor``
    * - Largest npn13G2 collector to emitter voltage (V)
      - at most 1.5
-     - 1.31
-     - 1.22
-     - 1.19
-     - 1.42
+     - 1.29
+     - 1.21
+     - 1.20
+     - 1.35
      - ``phasor``
    * - Baseband pair least Vds - Vdsat at 1.3 V peak (V)
      - 
-     - 0.85
-     - 0.23
-     - 0.33
-     - 0.74
+     - 0.72
+     - 0.17
+     - 0.27
+     - 0.60
      - ``tone``
-   * - Mixer tails least Vds at 1.3 V peak (V)
+   * - Mixer tails least Vds at 1.3 V peak, 1.4 V common mode (V)
      - 
-     - 0.12
+     - 0.36
+     - 0.45
      - 0.29
-     - 0.13
-     - 0.28
+     - 0.52
      - ``tone``
    * - Reference pin voltage (V)
      - 
@@ -117,17 +117,24 @@ below were made while the divider was the only drawn block.
      - ``phasor``
    * - Third-order sideband, 10 MHz tones at 1.3 V peak (dBc)
      - at least 45
-     - 49.9
-     - 48.6
-     - 53.6
-     - 53.7
+     - 55.1
+     - 51.0
+     - 51.7
+     - 55.0
+     - ``tone``
+   * - The same with the baseband common mode at 1.4 V (dBc)
+     - at least 45
+     - 54.6
+     - 50.9
+     - 51.5
+     - 54.7
      - ``tone``
    * - Wanted sideband at 1.3 V peak (mV)
      - 
-     - 182.7
-     - 226.9
-     - 162.5
-     - 252.9
+     - 155.6
+     - 194.3
+     - 137.8
+     - 218.4
      - ``tone``
    * - Sample over hold transconductance of the latch
      - at least 2
@@ -143,14 +150,14 @@ below were made while the divider was the only drawn block.
      - 4.000
      - 4.000
      - ``divider``
-   * - Division at 3.2 GHz, 0 dBm
+   * - Division at 0.5 GHz, -6 dBm
      - 3.99 to 4.01
      - 4.000
      - 4.000
      - 4.000
      - 4.000
      - ``divider``
-   * - Division at 0.5 GHz, -6 dBm
+   * - Division at 3.2 GHz, 0 dBm
      - 3.99 to 4.01
      - 4.000
      - 4.000
@@ -164,18 +171,26 @@ below were made while the divider was the only drawn block.
      - 4.000
      - 4.000
      - ``divider``
+   * - Least latch swing, 0.5 and 3.2 GHz (V)
+     - at least 0.27
+     - 0.320
+     - 0.269
+     - 0.272
+     - 0.323
+     - ``divider``
    * - Largest npn13G2 collector to emitter voltage, divider bench (V)
      - at most 1.5
-     - 1.30
-     - 1.11
-     - 1.21
+     - 1.31
+     - 1.12
      - 1.22
+     - 1.27
      - ``divider``
 
-The baseband pair has the least headroom at ff_hot_2v7, 0.23 V of Vds - Vdsat at 1.3 V peak.
-The mixer tails have the least at ss_cold_3v3, 0.12 V at 1.3 V peak, where they still hold
-their current (the third-order sideband there is 49.9 dBc). The largest collector to emitter
-voltage, 1.42 V at ff_hot_wcs, is seen on the IF VGA input pair at a baseband step.
+The baseband pair has the least headroom at ff_hot_2v7, 0.17 V of Vds - Vdsat at 1.3 V peak,
+where the low supply leaves the lifted gates least room above them. The mixer tails have the
+least at ss_cold_bcs with the common mode at 1.4 V, 0.29 V at 1.3 V peak, well above the knee
+where they give up current. The largest collector to emitter voltage, 1.35 V at ff_hot_wcs, is
+seen on the IF VGA input pair in the phasor bench.
 
 Mismatch at the extremes
 ------------------------

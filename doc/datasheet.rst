@@ -262,23 +262,24 @@ Curves
 .. figure:: tone.png
 
    Wanted sideband, image and third-order sideband against the peak differential baseband
-   amplitude at tt, ss_cold and ff_hot (``tone`` bench at 10 MHz, extracted divider, run
-   ``datasheet_tone`` of ``make datasheet``).
+   amplitude at tt, ss_cold and ff_hot, with the common mode at 1.5 V (``tone`` bench at 10 MHz,
+   extracted blocks, run ``datasheet_tone`` of ``make datasheet``).
 
 .. figure:: division.png
 
    Division ratio and least latch swing from 0.5 to 12 GHz input at 0 dBm, at tt, ss_cold and
-   ff_hot (``divider`` bench, extracted divider, run ``datasheet_divider``).
+   ff_hot (``divider`` bench, extracted blocks, run ``datasheet_divider``).
 
 .. figure:: mismatch.png
 
    Image suppression and carrier leakage before trim in each of 30 mismatch samples at tt,
-   against the 35 dBc limit (``phasor`` bench, extracted divider, run ``datasheet_phasor``).
+   against the 35 dBc limit (``phasor`` bench, extracted blocks, the samples of the CI run named
+   in ``README.md``, which ``make datasheet`` reruns as run ``datasheet_phasor``).
 
 .. figure:: ramp.png
 
    VCC and LOIP through the 1 us supply ramp, and the differential I and Q divider outputs around
-   its end, at tt (``ramp`` bench, extracted divider, run ``datasheet_ramp``).
+   its end, at tt (``ramp`` bench, extracted blocks, run ``datasheet_ramp``).
 
 .. figure:: divider_layout.png
 
@@ -290,13 +291,15 @@ Curves
 
 .. figure:: mixer_layout.png
 
-   Mixer layout as drawn by ``layout/mixer.py`` (``make layout-png``), 45,139 um2. The tail row
+   Mixer layout as drawn by ``layout/mixer.py`` (``make layout-png``), 51,386 um2. The tail row
    is at the bottom, the interdigitated pair above it, then the quad between the LO coupling
-   capacitors, and the interleaved level-shift resistors at the top left.
+   capacitors, and the interleaved level-shift resistors above the VCC rail at the top left.
 
 The counter divides by four up to 12 GHz at 0 dBm, but its latch swing falls under 0.2 V per side
 above 6 GHz and to tens of millivolts at 10 to 12 GHz, so do not rely on it beyond 6 GHz. The
-third-order sideband is 58 to 59 dBc at 1.0 V peak and 48.5 to 53.0 dBc at 1.3 V. The W-CDMA
+third-order sideband is 57.0 to 59.5 dBc at 1.0 V peak and 51.5 to 54.1 dBc at 1.3 V, and with
+the common mode at 1.4 or 1.6 V it stays at 51.3 dBc or better at 1.3 V at every corner
+(``make common-mode``, ``doc/linearity.rst``). The W-CDMA
 baseband ends below 2 MHz, where the pairs' source capacitance plays no part. At a 20 MHz tone
 the sideband at 1.3 V reads 47.0 dBc at tt (run ``build/records/tone_20mhz``, ``doc/linearity.rst``).
 

@@ -66,16 +66,21 @@ First review
    * - DR-6
      - A fault patched into the divider's SPICE stops acting once its layout is simulated.
      - Serious
-     - Circuit faults go into the mixer and the bias, which stay schematic; the layout fault
-       patches the layout script.
-     - ``q_lo_swapped`` fails ``model_image_suppression`` and ``bias_vbnd_diode_wide`` fails
-       ``bias_lo_tail`` in ``signoff/islquad.toml``; ``divider_hold_swap`` fails ``lvs`` in
-       ``signoff/divider.toml``. All three are caught.
+     - Circuit faults go into the top (the Q mixer's LO pair swapped) and the bias, which stay
+       schematic; each drawn block's layout fault patches its layout script.
+     - ``q_lo_swapped_image`` fails ``image``, ``q_lo_swapped_model`` fails
+       ``model_image_suppression`` and ``bias_vbnd_diode_wide`` fails ``bias_lo_tail`` in
+       ``signoff/islquad.toml``; ``divider_hold_swap``, ``lo_input_limiter_crossed`` and
+       ``mixer_quad_bases_swapped`` fail ``lvs`` in the drawn blocks' configurations. All six are
+       caught in the CI run.
    * - DR-7
      - At 5 mV offset per path the worst of 30 samples fell below 35 dBc in 5 to 8% of seed sets.
      - Serious
      - 3.5 mV sigma per mixer: each tail is six separate 1,200 um2 units (m would share one
-       draw), 3.2 kohm degeneration, quad devices as separate instances.
+       draw), 3.2 kohm degeneration, quad devices as separate instances. The extracted mixer
+       merges each side's six units into one device of their whole area. The kit scales an hv
+       nFET's threshold mismatch with 1/sqrt(m w l), which gives that device the sigma of the
+       mean of six units.
      - ``phasor`` prints ``offset_i_mv`` and ``offset_q_mv`` (sigma 2.8 and 2.8 mV over 30
        samples at tt, referred to the pins, since the level shift of R-15 scales the signal by
        0.84 and adds its own mismatch); ``leakage_mismatch`` worst of 30 samples 42.1 dBc

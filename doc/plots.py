@@ -148,8 +148,13 @@ def printed_figures(folder):
     return figures
 
 
-def run_points(run, bench_name, parameter, figures):
-    """{corner: [(parameter, {figure: value})]} in rising parameter, from every run folder of one bench."""
+def run_points(run, bench_name, parameter, figures, held=None):
+    """{corner: [(parameter, {figure: value})]} in rising parameter, from every run folder of one bench.
+
+    Runs whose deck sets a parameter of held to another value are left out, since a row's own
+    parameters (the tone bench's common mode) add runs beside the swept ones.
+    """
+    held = held or {}
     points = {}
     for folder in run_folders(run, bench_name):
         path = os.path.join(folder, "run.sp")
@@ -160,18 +165,24 @@ def run_points(run, bench_name, parameter, figures):
             raise PlotError(f"no deck {path}: {error.strerror}") from None
         try:
             value = bench.parameters(deck, [parameter])[parameter]
+            kept = bench.parameters(deck, list(held))
         except bench.MeasureError as error:
             raise PlotError(f"{path}: {error}") from None
+        if any(abs(kept[name] - level) > 1e-9 for name, level in held.items()):
+            continue
         found = printed_figures(folder)
         missing = [name for name in figures if name not in found]
         if missing:
             raise PlotError(f"{folder}: no figure {', '.join(missing)}")
-        points.setdefault(folder_corner(folder), []).append((value, {name: found[name] for name in figures}))
+        corner = folder_corner(folder)
+        if any(abs(value - earlier) < 1e-12 for earlier, _ in points.get(corner, [])):
+            raise PlotError(f"{folder}: a second run at {corner} with {parameter} = {value:g}")
+        points.setdefault(corner, []).append((value, {name: found[name] for name in figures}))
     return {corner: sorted(values, key=lambda point: point[0]) for corner, values in points.items()}
 
 
 def tone_points(run):
-    return run_points(run, "tone", "peak", ("wanted_mv", "image_dbc", "sideband3_dbc"))
+    return run_points(run, "tone", "peak", ("wanted_mv", "image_dbc", "sideband3_dbc"), {"common": 1.5})
 
 
 def ramp_traces(run, corner="tt"):
@@ -269,7 +280,7 @@ def draw_division(run, path):
         axis.grid(alpha=0.3)
         axis.legend(fontsize=8)
     ratio.set_ylabel("LO periods per divider period")
-    ratio.set_title(f"Division ratio and least latch swing at 0 dBm, {source}", fontsize=10)
+    ratio.set_title(f"Division ratio and least latch swing at 0 dBm\n{source}", fontsize=10)
     swing.set_xlabel("LO input frequency (GHz)")
     swing.set_ylabel("least latch swing per side (V)")
     save(pyplot, canvas, path)
@@ -287,7 +298,7 @@ def draw_mismatch(run, path, limit=35.0):
     axis.set_xlabel("mismatch sample")
     axis.set_ylabel("below the wanted output (dBc)")
     corners = sorted({where for where, _, _ in select(rows, "image_mismatch")})
-    axis.set_title(f"Image and leakage over {len(next(iter(series.values())))} samples at {', '.join(corners)}, {source}", fontsize=10)
+    axis.set_title(f"Image and leakage over {len(next(iter(series.values())))} samples at {', '.join(corners)}\n{source}", fontsize=10)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     save(pyplot, canvas, path)
@@ -315,7 +326,7 @@ def draw_ramp(run, path):
     zoom.set_ylabel("V")
     zoom.legend(fontsize=8, loc="upper left")
     zoom.grid(alpha=0.3)
-    whole.set_title(f"Divider outputs through the 1 us supply ramp at tt, {source}", fontsize=10)
+    whole.set_title(f"Divider outputs through the 1 us supply ramp at tt\n{source}", fontsize=10)
     save(pyplot, canvas, path)
 
 
@@ -339,7 +350,7 @@ def draw_tone(run, path, limit_peak=1.3, limit_dbc=45.0):
     sidebands.set_ylabel("below the wanted sideband (dBc)")
     sidebands.legend(fontsize=7, ncol=2)
     sidebands.grid(alpha=0.3)
-    output.set_title(f"Output and sidebands against baseband amplitude, {source}", fontsize=10)
+    output.set_title(f"Output and sidebands against baseband amplitude\n{source}", fontsize=10)
     save(pyplot, canvas, path)
 
 

@@ -39,7 +39,7 @@ def tone_run(tmp_path, tones=TONES, post=None):
             folder = run / "spec" / "tone" / f"{corner}_peak_{peak}"
             folder.mkdir(parents=True)
             (folder / "run.sp").write_text(f"* run at {corner[:2]}, 3 V, 27 C\n.param peak={peak}\n.param tone=20meg\n"
-                                           f".param peak=1.3\n.param peak={peak}\n.end\n")
+                                           f".param common=1.5\n.param peak=1.3\n.param peak={peak}\n.end\n")
             (folder / "post.log").write_text(post or f"# note\nwanted_mv = {wanted}\nimage_dbc = {image}\n"
                                                      f"sideband3_dbc = {third}\nvce_max_v = 1.2\n")
     return run
@@ -121,6 +121,28 @@ def test_no_block_netlist_fails(tmp_path):
 
 
 # Tone runs
+
+def test_tone_points_leave_out_other_common_modes(tmp_path):
+    print("tone runs at a 1.4 V common mode beside the 1.5 V ones are left out of the curves")
+    run = tone_run(tmp_path)
+    folder = run / "spec" / "tone" / "tt_common_1.4_peak_1.3"
+    folder.mkdir()
+    (folder / "run.sp").write_text("* run at tt, 3 V, 27 C\n.param peak=1.3\n.param common=1.5\n.param common=1.4\n.end\n")
+    (folder / "post.log").write_text("wanted_mv = 240\nimage_dbc = 59\nsideband3_dbc = 40\n")
+    points = plots.tone_points(run)
+    assert [peak for peak, _ in points["tt"]] == [0.5, 1.0, 1.3]
+    assert dict(points["tt"])[1.3]["sideband3_dbc"] == pytest.approx(47.2)
+
+
+def test_two_tone_runs_at_one_point_fail(tmp_path):
+    run = tone_run(tmp_path)
+    folder = run / "spec" / "tone" / "tt_peak_1.3_again"
+    folder.mkdir()
+    (folder / "run.sp").write_text("* run at tt, 3 V, 27 C\n.param peak=1.3\n.param common=1.5\n.end\n")
+    (folder / "post.log").write_text("wanted_mv = 1\nimage_dbc = 2\nsideband3_dbc = 3\n")
+    with pytest.raises(plots.PlotError, match="a second run"):
+        plots.tone_points(run)
+
 
 def test_tone_points_by_corner_and_peak(tmp_path):
     points = plots.tone_points(tone_run(tmp_path))
