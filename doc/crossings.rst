@@ -196,12 +196,13 @@ Mismatch at the extremes
 ------------------------
 
 The mismatch rows are specified at tt. You run the same 30 fixed-seed samples of the ``phasor``
-bench at ss_cold and at ff_hot with ``make mismatch-corners``, with the drawn blocks as extracted
-from their layouts and the other blocks as schematics, which leaves its runs in
-``build/records/mismatch_ss_cold`` and ``build/records/mismatch_ff_hot``. The figures below were
-made while the divider was the only drawn block. Every sample holds its
-rows at both corners. The tt column comes from the whole run of ``.ci/run`` named in
-``README.md``, on the same netlists.
+bench at ss_cold and at ff_hot with ``make mismatch-corners``, with the divider, the mixers and
+the LO input as extracted from their layouts and the other blocks as schematics, which leaves
+its runs in ``build/records/mismatch_ss_cold`` and ``build/records/mismatch_ff_hot``. Every
+sample holds its rows at both corners, and the worst image stays above 45 dBc at every corner.
+The tt column comes from the whole run of ``.ci/run`` named in ``README.md``, on the same
+netlists. The figures in brackets are those of the previous record, made with the divider alone
+drawn and the mixers without their level shift.
 
 .. list-table::
    :header-rows: 1
@@ -213,16 +214,33 @@ rows at both corners. The tt column comes from the whole run of ``.ci/run`` name
      - ff_hot
    * - Image suppression, worst of 30 samples (dBc)
      - at least 35
-     - 49.3 (sample 5)
-     - 49.6 (sample 5)
-     - 49.0 (sample 9)
+     - 46.9, sample 21 (49.3)
+     - 46.4, sample 21 (49.6)
+     - 47.2, sample 21 (49.0)
    * - Carrier leakage before trim, worst of 30 samples (dBc)
      - at least 35
-     - 45.7 (sample 16)
-     - 43.9 (sample 4)
-     - 47.1 (sample 16)
+     - 42.1, sample 16 (45.7)
+     - 41.7, sample 16 (43.9)
+     - 42.8, sample 16 (47.1)
    * - Quadrature error sigma over 30 samples (degrees)
      - at most 0.3
-     - 0.113
-     - 0.111
-     - 0.117
+     - 0.127 (0.113)
+     - 0.132 (0.111)
+     - 0.127 (0.117)
+   * - Input-referred offset sigma, I and Q mixers (mV)
+     -
+     - 2.8 and 2.8
+     - 2.9 and 3.3
+     - 2.7 and 2.5
+   * - Largest npn13G2 collector to emitter voltage over the samples (V)
+     - at most 1.5
+     - 1.28
+     - 1.30
+     - 1.24
+
+Most of the change comes from the level shift, not from the drawing. The lift scales the
+baseband by 0.84 and its resistors add about 0.5 mV of offset sigma, so the same input-referred
+offsets leave about 3 dB less leakage. A 30-sample ``phasor`` run at tt on the schematic mixer
+with the first level shift (``doc/linearity.rst``) gave 47.4 dBc of worst image and 42.5 dBc of
+worst leakage, against 46.9 and 42.1 dBc on the drawn mixers. The worst samples are the same at
+every corner (21 for the image, 16 for the leakage), as the seeds are.

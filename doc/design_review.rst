@@ -84,7 +84,7 @@ First review
      - ``phasor`` prints ``offset_i_mv`` and ``offset_q_mv`` (sigma 2.8 and 2.8 mV over 30
        samples at tt, referred to the pins, since the level shift of R-15 scales the signal by
        0.84 and adds its own mismatch); ``leakage_mismatch`` worst of 30 samples 42.1 dBc
-       (MM_LEAK in ``make mismatch-corners``).
+       (41.7 dBc at ss_cold and 42.8 dBc at ff_hot in ``make mismatch-corners``).
    * - DR-8
      - Long-gate tails on one bias line gave a 125 ns time constant, so the divider swing lagged
        the ramp.
@@ -276,7 +276,7 @@ sideband tones, weaker and stronger LO levels, crossed corners and integration s
      - None in the circuit. Since the limiting stages of R-8, the S2D's own offset holds the
        clock at one level with the LO absent. The datasheet states what the divider does.
      - ``make lo-absent`` (``build/records/lo_absent``): the divider stands still at tt and
-       ss_cold and runs free at 1.93 GHz at ff_hot, where 182 mV of it reaches the IF output.
+       ss_cold and runs free at 1.45 GHz at ff_hot, where 155 mV of it reaches the IF output (extracted blocks).
    * - R-8
      - At ff_hot and 0.5 GHz the counter divided by 2 at -4.5 dBm and by 1.3 at -6 dBm.
      - Serious
@@ -285,8 +285,9 @@ sideband tones, weaker and stronger LO levels, crossed corners and integration s
        stages. The clock edge at ff_hot, 0.5 GHz and -6 dBm rose from 2.8 to 6.8 V/ns, and the
        supply current from 13.8 to 15.4 mA.
      - Row ``lo_margin`` (0.5 GHz at -6 dBm, every corner). ``make lo-sweep`` divides by four at
-       all 45 points of -6, 0 and +6 dBm, 0.5 to 3.2 GHz and the three corners, on the schematic
-       divider (``doc/lo_level.rst``).
+       all 45 points of -6, 0 and +6 dBm, 0.5 to 3.2 GHz and the three corners, on the three
+       extracted blocks, where the clock edge at ff_hot, 0.5 GHz and -6 dBm is 5.8 V/ns
+       (``doc/lo_level.rst``).
 
 Review of the third circuit
 ---------------------------
