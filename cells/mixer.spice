@@ -24,7 +24,7 @@ xrun3 ln3 gn gnd rppd w=8u l=18.8u ; segment of xrun, interleaved with xrup
 * Baseband pair
 * At 1.3 V peak with the common mode 0.1 V low, the low gate still sits near 1.0 V at ss_cold, a
 * little above the pair's threshold. The pair runs at a low current density and its tails at a lower
-* one still, so both stay in saturation with about 0.24 V across the tail, and the signal current
+* one still, so both stay in saturation with about 0.27 V across the tail, and the signal current
 * stays under two thirds of the tail.
 * Each device is drawn as 32 two-finger units interdigitated with the other's, so every unit
 * has two sources of its own at its edges (as and ps).
