@@ -201,8 +201,10 @@ CI (`.ci/run`) installs its packages, builds the layouts, the extractions and th
 runs the tests, runs `signoff run` whole on every configuration in `signoff/`, and prints
 `signoff/pending` and the time it used. The whole run on a clean clone that made the figures
 above (commit 0f0dfd3) took 31 minutes of wall time and 163 CPU minutes on 8 cores, within the
-budget of 200 CPU minutes that keeps a 2-core machine inside CI's 120 minutes. Every
-configuration ended SIGNOFF PASS. The 33 phasor runs (30 of them mismatch samples) take about
+budget of 200 CPU minutes that keeps a 2-core machine inside CI's 120 minutes. A second whole run
+on commit 451ed63, after the layout scripts took their drawing primitives from one module (every
+layout unchanged) and the records and documents were made, gave every figure of the sign-off
+unchanged in 33 minutes and 172 CPU minutes. Every configuration ended SIGNOFF PASS in both. The 33 phasor runs (30 of them mismatch samples) take about
 two fifths of the CPU time, the three supply ramps about a sixth, and the divider, tone and model
 runs, the faults and the three drawn blocks' own configurations the rest. A run costs more CPU
 time with all 8 cores busy than alone, so the printed CPU minutes vary from run to run.
