@@ -69,7 +69,7 @@ model-check:
 sim: all
 	signoff sim $(CONFIG) phasor --corner $(CORNER) --samples 0
 
-# Records outside CI, on the extracted divider as CI simulates it
+# Records outside CI, on the extracted blocks as CI simulates them
 .PHONY: lo-sweep crossings mismatch-corners common-mode
 CROSSINGS = ss_cold_3v3,ff_hot_2v7,ss_cold_bcs,ff_hot_wcs
 

@@ -10,7 +10,7 @@
 * two gates differs by about 0.5 mV sigma. Each lift is four segments, interleaved with the other
 * side's in the layout; they are 0.8 um shorter in all than one 76 um resistor, which makes up for
 * their six extra contact heads.
-xrsp bbp gp gnd rppd w=8u l=11.3u ; 375 ohm, 0.42 kohm at the gate settles in 0.5 ns
+xrsp bbp gp gnd rppd w=8u l=11.3u ; 375 ohm, 0.42 kohm at the gate, a 0.5 ns time constant
 xrsn bbn gn gnd rppd w=8u l=11.3u ; 375 ohm, as xrsp
 xrup0 vcc lp1 gnd rppd w=8u l=18.8u ; 2.5 kohm in all, 0.17 V of lift at 2.7 V, gain 0.84 from 100 ohm
 xrup1 lp1 lp2 gnd rppd w=8u l=18.8u ; segment of xrup, interleaved with xrun
@@ -59,7 +59,7 @@ xq4 outn qbp dn gnd npn13G2 Nx=1 ; smallest base load on the LO divider
 
 * LO coupling
 * Keep the coupling corner well below the LO. With 3.9 kohm the LO at the quad bases sagged from
-* 0.33 V to 0.21 V within each half period; with 7.8 kohm it keeps 0.24 V of 0.32 V at tt. The quads'
+* 0.33 V to 0.21 V within each half period; with 7.8 kohm it keeps 0.25 V of 0.33 V at tt. The quads'
 * own base current now sets most of the droop, and a larger capacitor would slow the followers' edges.
 xcp lop qbp cap_cmim w=25.5u l=25.5u ; 1 pF
 xcn lon qbn cap_cmim w=25.5u l=25.5u ; 1 pF

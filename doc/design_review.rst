@@ -349,7 +349,8 @@ input.
      - Minor
      - 7.8 kohm base resistors. The quads' own base current now sets most of the droop, and a
        larger capacitor would slow the followers' edges, so the capacitor stays at 1 pF.
-     - ``phasor`` at tt: the LO at the quad bases holds 0.24 V of 0.32 V before each edge, and
+     - ``phasor`` in the CI run: the LO at the quad bases holds 0.25 V of 0.33 V before each edge at
+       tt (0.26 V of 0.34 V at ss_cold), read from the run's waveforms, and
        ``lo_amp_*_v`` and ``lo_slew_*_vns`` stand at 0.325 V and 11.1 V/ns at tt, 0.340 V and 10.5 V/ns at ss_cold in the CI run, above the 0.23 V and 10 V/ns of DR-11.
    * - R-15
      - With the baseband common mode 0.1 V low, 1.3 V peak tones gave a third-order sideband of

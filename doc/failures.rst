@@ -241,6 +241,8 @@ resistor, with its capacitance to the wires around it. With the mixer extracted,
 the phasor bench at tt in 185 s against 125 s on the schematic mixer. The finger merge now folds
 each wire's coupling to a body into a capacitance to ground and drops the bodies' own capacitance
 to ground, which coupled nothing through the small coupling capacitors, and the run takes 100 s.
+These times come from single runs beside other simulations on the same machine, so they are
+rough; the phasor figures moved by under 0.01 dB.
 
 The 10 pF capacitor over the kit's largest MIM
 ----------------------------------------------
