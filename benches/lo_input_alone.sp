@@ -33,8 +33,8 @@ rbip bb_source bbip 100
 rbin bb_source bbin 100
 rbqp bb_source bbqp 100
 rbqn bb_source bbqn 100
-xmi bbip bbin loip loin ifp ifn vqb vbnm vcc 0 mixer
-xmq bbqp bbqn loqp loqn ifp ifn vqb vbnm vcc 0 mixer
+xmi bbip bbin loip loin ifp ifn vqb vbnm vcc 0 tip tin mixer
+xmq bbqp bbqn loqp loqn ifp ifn vqb vbnm vcc 0 tqp tqn mixer
 xrlp vcc ifp 0 rsil w=2u l=70u
 xrln vcc ifn 0 rsil w=2u l=70u
 

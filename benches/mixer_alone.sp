@@ -52,7 +52,7 @@ rbbn bbn_source bbn 100
 * mixer on the summing loads and the IF VGA input
 .include cells/mixer.spice
 .include cells/ifvga_input.spice
-xdut bbp bbn lop lon ifp ifn vqb vbnm vcc 0 mixer
+xdut bbp bbn lop lon ifp ifn vqb vbnm vcc 0 tailp tailn mixer
 xrlp vcc ifp 0 rsil w=2u l=70u
 xrln vcc ifn 0 rsil w=2u l=70u
 xload ifp ifn irefl vccl 0 ifvga_input

@@ -54,7 +54,7 @@ xload ifp ifn irefl vccl 0 ifvga_input
 .include build/benches/phasor.save.inc
 .save v(ifp) v(ifn) i(vcc) v(lo) v(iref)
 .save v(xdut.xmi.qbp) v(xdut.xmi.qbn) v(xdut.xmq.qbp) v(xdut.xmq.qbn)
-.save v(xdut.xmi.dp) v(xdut.xmi.dn) v(xdut.xmi.sp) v(xdut.xmi.sn)
+.save v(xdut.xmi.dp) v(xdut.xmi.dn) v(xdut.tip) v(xdut.tin)
 .save @n.xdut.xmi.xm1.nsg13_hv_nmos[vdss] @n.xdut.xmi.xm2.nsg13_hv_nmos[vdss]
 
 .tran 2p 106n 0 4p

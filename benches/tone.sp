@@ -39,7 +39,7 @@ xload ifp ifn irefl vccl 0 ifvga_input
 
 .include build/benches/tone.save.inc
 .save v(ifp) v(ifn)
-.save v(xdut.xmi.dp) v(xdut.xmi.dn) v(xdut.xmi.sp) v(xdut.xmi.sn)
+.save v(xdut.xmi.dp) v(xdut.xmi.dn) v(xdut.tip) v(xdut.tin)
 .save @n.xdut.xmi.xm1.nsg13_hv_nmos[vdss] @n.xdut.xmi.xm2.nsg13_hv_nmos[vdss]
 
 .tran 2p 112n 0 5p

@@ -8,8 +8,8 @@ xlo LO ckp ckn vblo vbnd VCC GND lo_input
 xdiv ckp ckn loip loin loqp loqn vbnd VCC GND divider
 
 * quadrature mixers
-xmi BBIP BBIN loip loin IFP IFN vqb vbnm VCC GND mixer
-xmq BBQP BBQN loqp loqn IFP IFN vqb vbnm VCC GND mixer
+xmi BBIP BBIN loip loin IFP IFN vqb vbnm VCC GND tip tin mixer
+xmq BBQP BBQN loqp loqn IFP IFN vqb vbnm VCC GND tqp tqn mixer
 
 * summing loads
 xrlp VCC IFP GND rsil w=2u l=70u ; 250 ohm, 1 mA of the four mixer tails sets VCC - 0.25 V

@@ -1,6 +1,6 @@
 * Gilbert mixer
 
-.subckt mixer bbp bbn lop lon outp outn vqb vbnm vcc gnd
+.subckt mixer bbp bbn lop lon outp outn vqb vbnm vcc gnd sp sn
 
 * Input level shift
 * Lift the gates toward VCC by an eighth of the pin's distance from it, so that the low gate keeps

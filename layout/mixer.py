@@ -311,5 +311,7 @@ for rail in (Y_GND, Y_VCC):
 label(top, "M1.text", "VCC", 0.0, sum(Y_VCC) / 2)
 label(top, "M1.text", "GND", 0.0, sum(Y_GND) / 2)
 label(top, "M1.text", "VBNM", tail_gates[0][0] + 0.5, (tail_gates[0][1] + tail_gates[0][3]) / 2)
+label(top, "M3.text", "SP", -62.0, Y_DEGENERATION - 2.0)
+label(top, "M3.text", "SN", 62.0, Y_DEGENERATION - 2.0)
 
 write(OUTPUT)

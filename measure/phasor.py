@@ -83,7 +83,7 @@ LO_Q = ("v(xdut.xmq.qbp)", "v(xdut.xmq.qbn)")
 SUPPLY = "i(vcc)"
 REFERENCE = "v(iref)"
 DRAINS = ("v(xdut.xmi.dp)", "v(xdut.xmi.dn)")
-SOURCES = ("v(xdut.xmi.sp)", "v(xdut.xmi.sn)")
+SOURCES = ("v(xdut.tip)", "v(xdut.tin)")
 SATURATION = ("v(@n.xdut.xmi.xm1.nsg13_hv_nmos[vdss])", "v(@n.xdut.xmi.xm2.nsg13_hv_nmos[vdss])")
 
 
