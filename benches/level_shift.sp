@@ -1,0 +1,70 @@
+* islquad mode inputs across the supplies
+
+.param vddd={0.4*vdd}
+.param ramp_time=1u
+.param vddd_on=2u
+.param vddd_ramp=1u
+.param toggle=4u
+.param settle=0.5u
+.param vddd_off=6u
+.param stop=8u
+.param edge=0.2n
+
+* supplies
+* VCC rises with VDDD absent, then VDDD rises, stays and falls. Each block has its own VCC source, so
+* that its static current can be read alone.
+vccd vccd 0 pwl(0 0 {ramp_time} {vdd})
+vcc1 vcc1 0 pwl(0 0 {ramp_time} {vdd})
+vcc2 vcc2 0 pwl(0 0 {ramp_time} {vdd})
+vcc3 vcc3 0 pwl(0 0 {ramp_time} {vdd})
+vccl vccl 0 pwl(0 0 {ramp_time} {vdd})
+vvddd vddd 0 pwl(0 0 {vddd_on} 0 {vddd_on+vddd_ramp} {vddd} {vddd_off} {vddd} {vddd_off+vddd_ramp} 0)
+
+* inputs from VDDD-level drivers through 1 kohm
+* IN1 is set as VDDD rises, falls at the first toggle and rises at the second. IN2 rises, falls and
+* rises again. Both are high when VDDD falls, and a driver that loses VDDD takes its output down
+* with it. IN3 stays low.
+vin1 in1_source 0 pwl(0 0 {vddd_on} 0 {vddd_on+vddd_ramp} {vddd}
++ {toggle} {vddd} {toggle+edge} 0 {toggle+settle} 0 {toggle+settle+edge} {vddd}
++ {vddd_off} {vddd} {vddd_off+vddd_ramp} 0)
+vin2 in2_source 0 pwl(0 0 {toggle} 0 {toggle+edge} {vddd}
++ {toggle+settle} {vddd} {toggle+settle+edge} 0 {toggle+2*settle} 0 {toggle+2*settle+edge} {vddd}
++ {vddd_off} {vddd} {vddd_off+vddd_ramp} 0)
+vin3 in3_source 0 0
+rin1 in1_source in1 1k
+rin2 in2_source in2 1k
+rin3 in3_source in3 1k
+
+* detector and shifters
+xdet vddd clr vccd 0 vddd_detect
+xls1 in1 out1 clr vddd vcc1 0 level_shift
+xls2 in2 out2 clr vddd vcc2 0 level_shift
+xls3 in3 out3 clr vddd vcc3 0 level_shift
+
+* clear gates of the twelve shifters not simulated
+xclrload 0 clr 0 0 sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+* loads
+* OUT1 drives the bias block's enable inverter, OUT2 and OUT3 the gates of two trim switches each.
+* Every line carries 10 fF of wire.
+xcw1 out1 0 cparasitic c=10f
+xcw2 out2 0 cparasitic c=10f
+xcw3 out3 0 cparasitic c=10f
+xenp enh out1 vccl vccl sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xenn enh out1 0 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsw2a 0 out2 0 0 sg13_hv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xsw2b 0 out2 0 0 sg13_hv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xsw3a 0 out3 0 0 sg13_hv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xsw3b 0 out3 0 0 sg13_hv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+.save v(vcc1) v(vddd) v(clr) v(in1) v(in2) v(in3) v(out1) v(out2) v(out3)
+.save i(vccd) i(vcc1) i(vcc2) i(vcc3) i(vvddd)
+
+.tran 0.1n {stop} 0 2n
+
+.control
+run
+write level_shift.raw
+.endc
+
+.end
