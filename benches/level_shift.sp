@@ -7,23 +7,25 @@
 .param toggle=4u
 .param settle=0.5u
 .param vddd_off=6u
-.param stop=8u
+.param vddd_back=8u
+.param stop=9.5u
 .param edge=0.2n
 
 * supplies
-* VCC rises with VDDD absent, then VDDD rises, stays and falls. Each block has its own VCC source, so
-* that its static current can be read alone.
+* VCC rises with VDDD absent, then VDDD rises, stays, falls and returns. Each block has its own VCC
+* source, so that its static current can be read alone.
 vccd vccd 0 pwl(0 0 {ramp_time} {vdd})
 vcc1 vcc1 0 pwl(0 0 {ramp_time} {vdd})
 vcc2 vcc2 0 pwl(0 0 {ramp_time} {vdd})
 vcc3 vcc3 0 pwl(0 0 {ramp_time} {vdd})
 vccl vccl 0 pwl(0 0 {ramp_time} {vdd})
-vvddd vddd 0 pwl(0 0 {vddd_on} 0 {vddd_on+vddd_ramp} {vddd} {vddd_off} {vddd} {vddd_off+vddd_ramp} 0)
+vvddd vddd 0 pwl(0 0 {vddd_on} 0 {vddd_on+vddd_ramp} {vddd} {vddd_off} {vddd} {vddd_off+vddd_ramp} 0
++ {vddd_back} 0 {vddd_back+vddd_ramp} {vddd})
 
 * inputs from VDDD-level drivers through 1 kohm
 * IN1 is set as VDDD rises, falls at the first toggle and rises at the second. IN2 rises, falls and
 * rises again. Both are high when VDDD falls, and a driver that loses VDDD takes its output down
-* with it. IN3 stays low.
+* with it. Every input is low when VDDD returns, and IN3 stays low throughout.
 vin1 in1_source 0 pwl(0 0 {vddd_on} 0 {vddd_on+vddd_ramp} {vddd}
 + {toggle} {vddd} {toggle+edge} 0 {toggle+settle} 0 {toggle+settle+edge} {vddd}
 + {vddd_off} {vddd} {vddd_off+vddd_ramp} 0)

@@ -16,12 +16,12 @@ xmp1 a b VCC VCC sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u 
 xmp2 b a VCC VCC sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xmp1
 
 * Clear
-* Pull b low, which leaves a high and OUT low, so that a shifter with IN high still flips once VDDD
-* returns and CLR falls.
+* Pull b low, which sets a high, so that a latch left set when VDDD fell comes back clear. IN's pair
+* cannot set it again until VDDD is about 0.1 V above the level at which CLR is released.
 xmclr b CLR GND GND sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; many times the pull-up with CLR at VCC
 
 * Output stage
-* A NOR of a and CLR, so that CLR holds OUT low even while a rising VDDD already lets IN flip the latch.
+* A NOR of a and CLR, so that CLR holds OUT low whatever the latch holds, while VCC rises too.
 xmop1 OUT a on VCC sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small load on a, whose rise sets the falling delay
 xmop2 on CLR VCC VCC sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series pair, rising delay under 1 ns at ss_cold
 xmon1 OUT a GND GND sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; fast beside the slow rise of a

@@ -13,7 +13,7 @@ VDDD = "v(vddd)"
 CLR = "v(clr)"
 DETECTOR = "i(vccd)"
 VDDD_SOURCE = "i(vvddd)"
-TIMES = ["ramp_time", "vddd_on", "vddd_ramp", "toggle", "settle", "vddd_off", "stop"]
+TIMES = ["ramp_time", "vddd_on", "vddd_ramp", "toggle", "settle", "vddd_off", "vddd_back", "stop"]
 
 
 def window(time, value, start, stop):
@@ -81,11 +81,13 @@ def trip_level(time, clr, vddd, vcc, start, stop, rising):
 def figures(time, vcc, vddd, clr, inputs, outputs, supplies, detector, vddd_current, times):
     """Figures of one run; inputs, outputs and supplies are lists, one entry a shifter."""
     ramp_end, vddd_on, vddd_ramp = times["ramp_time"], times["vddd_on"], times["vddd_ramp"]
-    toggle, settle, vddd_off, stop = times["toggle"], times["settle"], times["vddd_off"], times["stop"]
+    toggle, settle, vddd_off = times["toggle"], times["settle"], times["vddd_off"]
+    vddd_back, stop = times["vddd_back"], times["stop"]
     ordered = ramp_end + settle <= vddd_on and vddd_on + vddd_ramp + settle <= toggle < vddd_off
-    if not (ordered and vddd_off + vddd_ramp + settle <= stop <= time[-1] * (1 + 1e-9)):
+    ordered = ordered and vddd_off + vddd_ramp + settle <= vddd_back and vddd_back + vddd_ramp <= stop
+    if not (ordered and stop <= time[-1] * (1 + 1e-9)):
         raise bench.MeasureError("the bench's times are out of order or run past the end of the run")
-    absent = [(vddd_on - settle, vddd_on), (stop - settle, stop)]
+    absent = [(vddd_on - settle, vddd_on), (vddd_back - settle, vddd_back)]
     present = [(toggle - settle, toggle), (vddd_off - settle, vddd_off)]
 
     # Edges while VDDD is up
@@ -111,7 +113,12 @@ def figures(time, vcc, vddd, clr, inputs, outputs, supplies, detector, vddd_curr
 
     # VDDD absent: after the VCC ramp, and after VDDD fell with OUT high
     powerup = max(float(np.max(np.abs(window(time, out, ramp_end, vddd_on)))) for out in outputs)
-    lost = max(float(np.max(np.abs(window(time, out, vddd_off + vddd_ramp, stop)))) for out in outputs)
+    lost = max(float(np.max(np.abs(window(time, out, vddd_off + vddd_ramp, vddd_back)))) for out in outputs)
+
+    # VDDD back with every input low, after a latch was left set
+    if any(float(np.max(window(time, inp, vddd_back, stop))) > 0.5 * np.max(vddd) for inp in inputs):
+        raise bench.MeasureError("an input is high when VDDD returns")
+    returned = max(float(np.max(np.abs(window(time, out, vddd_back, stop)))) for out in outputs)
     ramp = time <= ramp_end
     peaks = [int(np.argmax(out[ramp])) for out in outputs]
     worst = int(np.argmax([out[ramp][peak] for out, peak in zip(outputs, peaks)]))
@@ -120,16 +127,18 @@ def figures(time, vcc, vddd, clr, inputs, outputs, supplies, detector, vddd_curr
     if not any(rail_error(time, inp, out, vddd, vcc, *present[1])[0] for inp, out in zip(inputs, outputs)):
         raise bench.MeasureError("no input is high when VDDD falls")
 
-    # A set bit follows VDDD up
-    followed = []
+    # A set bit follows VDDD up, and a clear one stays low
+    followed, held = [], []
     for inp, out in zip(inputs, outputs):
         if rail_error(time, inp, out, vddd, vcc, *present[0])[0]:
             found = crossings(time, out, level_out, vddd_on, toggle, True)
             if not len(found):
                 raise bench.MeasureError("a shifter with IN high does not follow it as VDDD rises")
             followed.append(float(np.interp(found[0], time, vddd)))
-    if not followed:
-        raise bench.MeasureError("no input is high as VDDD rises")
+        else:
+            held.append(float(np.max(np.abs(window(time, out, vddd_on, toggle)))))
+    if not followed or not held:
+        raise bench.MeasureError("VDDD rises with no input high or with none low")
 
     return {
         "delay_rise_ns": 1e9 * max(rise),
@@ -141,9 +150,11 @@ def figures(time, vcc, vddd, clr, inputs, outputs, supplies, detector, vddd_curr
         "shift_absent_na": 1e9 * absent_current,
         "out_powerup_v": powerup,
         "out_vddd_lost_v": lost,
+        "out_vddd_return_v": returned,
         "out_ramp_peak_v": ramp_peak,
         "out_ramp_peak_vcc_v": peak_vcc,
         "follow_vddd_v": max(followed),
+        "out_vddd_rise_v": max(held),
         "clr_release_vddd_v": trip_level(time, clr, vddd, vcc, vddd_on, vddd_on + vddd_ramp + settle, False),
         "clr_assert_vddd_v": trip_level(time, clr, vddd, vcc, vddd_off, vddd_off + vddd_ramp + settle, True),
         "detect_ua": 1e6 * max(supply_current(time, detector, start, end) for start, end in present),

@@ -8,12 +8,12 @@ from measure import bench, level_shift, raw
 VCC, VDDD = 3.0, 1.2
 EDGE = 0.2e-9
 TIMES = {"ramp_time": 1e-6, "vddd_on": 2e-6, "vddd_ramp": 1e-6, "toggle": 4e-6, "settle": 0.5e-6,
-         "vddd_off": 6e-6, "stop": 8e-6}
+         "vddd_off": 6e-6, "vddd_back": 8e-6, "stop": 9.5e-6}
 DECK = "* deck\n" + "".join(f".param {name}={value * 1e6:g}u\n" for name, value in TIMES.items())
 
 
 def axis():
-    return np.unique(np.concatenate([np.linspace(0, TIMES["stop"], 80001),
+    return np.unique(np.concatenate([np.linspace(0, TIMES["stop"], 95001),
                                      np.linspace(3.99e-6, 5.02e-6, 103001)]))
 
 
@@ -26,7 +26,8 @@ def wave(points):
 
 
 def supplies():
-    return wave([(0, 0), (1e-6, VCC)]), wave([(0, 0), (2e-6, 0), (3e-6, VDDD), (6e-6, VDDD), (7e-6, 0)])
+    return wave([(0, 0), (1e-6, VCC)]), wave([(0, 0), (2e-6, 0), (3e-6, VDDD), (6e-6, VDDD), (7e-6, 0), (8e-6, 0),
+                                               (9e-6, VDDD)])
 
 
 def pulse(edges, first=0.0):
@@ -35,7 +36,7 @@ def pulse(edges, first=0.0):
     for time in edges:
         points += [(time, level), (time + EDGE, VDDD - level)]
         level = VDDD - level
-    points += [(6e-6, level), (7e-6, 0), (8e-6, 0)]
+    points += [(6e-6, level), (7e-6, 0), (9.5e-6, 0)]
     return wave(points), level
 
 
@@ -51,7 +52,7 @@ def response(edges, first, rise, fall, high=VCC, low=0.0, follow_at=None, poweru
         delay = fall if level == high else rise
         points += [(time + delay, level), (time + delay + EDGE, low if level == high else high)]
         level = low if level == high else high
-    points += [(6.5e-6, level), (6.5e-6 + EDGE, low), (8e-6, low)]
+    points += [(6.5e-6, level), (6.5e-6 + EDGE, low), (9.5e-6, low)]
     return wave(points)
 
 
@@ -60,12 +61,14 @@ def clr(release=0.65, assert_at=0.45):
     release_time = 2e-6 + release / VDDD * 1e-6
     assert_time = 6e-6 + (1 - assert_at / VDDD) * 1e-6
     return wave([(0, 0), (1e-6, VCC), (release_time, VCC), (release_time + 1e-9, 0),
-                 (assert_time, 0), (assert_time + 1e-9, VCC), (8e-6, VCC)])
+                 (assert_time, 0), (assert_time + 1e-9, VCC), (release_time + 6e-6, VCC),
+                 (release_time + 6e-6 + 1e-9, 0), (9.5e-6, 0)])
 
 
 def current(up, absent):
     """A supply source's current: negative, since the source delivers it."""
-    return -wave([(0, absent), (2.5e-6, absent), (3e-6, up), (6e-6, up), (7e-6, absent), (8e-6, absent)])
+    return -wave([(0, absent), (2.5e-6, absent), (3e-6, up), (6e-6, up), (7e-6, absent), (8e-6, absent),
+                  (9e-6, up), (9.5e-6, up)])
 
 
 def case(rise=(1e-9, 1e-9), fall=(2e-9, 2e-9), high=(VCC, VCC), low=(0.0, 0.0), currents=(5e-9, 5e-9, 5e-9),
@@ -171,6 +174,20 @@ def test_output_under_ground_counts_by_its_size():
     assert case(powerup=(0.0, -0.03, 0.0))["out_powerup_v"] == pytest.approx(0.03, abs=1e-4)
 
 
+@pytest.mark.parametrize("shifter", [0, 1])
+def test_set_latch_showing_as_vddd_returns(shifter):
+    assert case()["out_vddd_return_v"] == pytest.approx(0.0, abs=1e-6)
+    bump = wave([(0, 0), (8.6e-6, 0), (8.7e-6, 2.0), (8.8e-6, 0), (9.5e-6, 0)])
+    edges2 = [4e-6, 4.5e-6, 5e-6]
+    outputs = [response([4e-6, 4.5e-6], True, 1e-9, 2e-9, follow_at=0.8), response(edges2, False, 1e-9, 2e-9)]
+    outputs[shifter] = outputs[shifter] + bump
+    vcc, vddd = supplies()
+    inputs = [pulse([4e-6, 4.5e-6], VDDD)[0], pulse(edges2)[0], np.zeros_like(TIME)]
+    found = level_shift.figures(TIME, vcc, vddd, clr(), inputs, outputs + [np.zeros_like(TIME)],
+                                [current(1e-9, 1e-9)] * 3, current(0.4e-6, 1e-9), current(0.0, 0.0), TIMES)
+    assert found["out_vddd_return_v"] == pytest.approx(2.0, abs=1e-3)
+
+
 def test_trip_levels():
     found = case(release=0.7, assert_at=0.4)
     assert found["clr_release_vddd_v"] == pytest.approx(0.7, abs=0.005)
@@ -179,13 +196,29 @@ def test_trip_levels():
 
 def test_chattering_clr_fails():
     vcc, vddd = supplies()
-    chatter = clr() + wave([(0, 0), (5e-6, 0), (5e-6 + 1e-9, VCC), (5.1e-6, VCC), (5.1e-6 + 1e-9, 0), (8e-6, 0)])
+    chatter = clr() + wave([(0, 0), (5e-6, 0), (5e-6 + 1e-9, VCC), (5.1e-6, VCC), (5.1e-6 + 1e-9, 0), (9.5e-6, 0)])
     with pytest.raises(bench.MeasureError, match="once"):
         level_shift.trip_level(TIME, chatter, vddd, vcc, 2e-6, 6e-6, False)
 
 
 def test_set_bit_follows_vddd():
     assert case(follow_at=0.85)["follow_vddd_v"] == pytest.approx(0.85, abs=0.005)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.0), (0.0, 0.3)])
+def test_clear_bit_glitch_as_vddd_rises(first, second):
+    glitch = lambda height: wave([(0, 0), (2.6e-6, 0), (2.7e-6, height), (2.8e-6, 0), (9.5e-6, 0)])
+    edges2 = [4e-6, 4.5e-6, 5e-6]
+    out2 = response(edges2, False, 1e-9, 2e-9) + glitch(first)
+    vcc, vddd = supplies()
+    in1, _ = pulse([4e-6, 4.5e-6], VDDD)
+    in2, _ = pulse(edges2)
+    out1 = response([4e-6, 4.5e-6], True, 1e-9, 2e-9, follow_at=0.8)
+    out3 = glitch(second)
+    zero = np.zeros_like(TIME)
+    found = level_shift.figures(TIME, vcc, vddd, clr(), [in1, in2, zero], [out1, out2, out3],
+                                [current(1e-9, 1e-9)] * 3, current(0.4e-6, 1e-9), current(0.0, 0.0), TIMES)
+    assert found["out_vddd_rise_v"] == pytest.approx(0.3, abs=1e-4)
 
 
 # Run folder
