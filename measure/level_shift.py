@@ -90,7 +90,7 @@ def figures(time, vcc, vddd, clr, inputs, outputs, supplies, detector, vddd_curr
     absent = [(vddd_on - settle, vddd_on), (vddd_back - settle, vddd_back)]
     present = [(toggle - settle, toggle), (vddd_off - settle, vddd_off)]
 
-    # Edges while VDDD is up
+    # Time each edge while VDDD is up
     level_in = 0.5 * np.mean(window(time, vddd, toggle, vddd_off))
     level_out = 0.5 * np.mean(window(time, vcc, toggle, vddd_off))
     rise, fall = [], []
@@ -100,7 +100,7 @@ def figures(time, vcc, vddd, clr, inputs, outputs, supplies, detector, vddd_curr
     if not rise or not fall:
         raise bench.MeasureError("the bench toggles no input both ways while VDDD is up")
 
-    # Levels and static currents with VDDD up
+    # Read levels and static currents with VDDD up
     high_error, low_error, high_current, low_current = [], [], [], []
     for inp, out, supply in zip(inputs, outputs, supplies):
         for start, end in present:
@@ -111,23 +111,25 @@ def figures(time, vcc, vddd, clr, inputs, outputs, supplies, detector, vddd_curr
     if not high_error or not low_error:
         raise bench.MeasureError("no shifter is held high and low while VDDD is up")
 
-    # VDDD absent: after the VCC ramp, and after VDDD fell with OUT high
+    # Read OUT with VDDD absent, after the VCC ramp and after VDDD fell with OUT high
+    if not any(rail_error(time, inp, out, vddd, vcc, *present[1])[0] for inp, out in zip(inputs, outputs)):
+        raise bench.MeasureError("no input is high when VDDD falls")
     powerup = max(float(np.max(np.abs(window(time, out, ramp_end, vddd_on)))) for out in outputs)
     lost = max(float(np.max(np.abs(window(time, out, vddd_off + vddd_ramp, vddd_back)))) for out in outputs)
+    absent_current = max(supply_current(time, supply, start, end) for supply in supplies for start, end in absent)
 
-    # VDDD back with every input low, after a latch was left set
-    if any(float(np.max(window(time, inp, vddd_back, stop))) > 0.5 * np.max(vddd) for inp in inputs):
-        raise bench.MeasureError("an input is high when VDDD returns")
-    returned = max(float(np.max(np.abs(window(time, out, vddd_back, stop)))) for out in outputs)
+    # Find OUT's peak during the VCC ramp, before any device is fully on
     ramp = time <= ramp_end
     peaks = [int(np.argmax(out[ramp])) for out in outputs]
     worst = int(np.argmax([out[ramp][peak] for out, peak in zip(outputs, peaks)]))
     ramp_peak, peak_vcc = float(outputs[worst][ramp][peaks[worst]]), float(vcc[ramp][peaks[worst]])
-    absent_current = max(supply_current(time, supply, start, end) for supply in supplies for start, end in absent)
-    if not any(rail_error(time, inp, out, vddd, vcc, *present[1])[0] for inp, out in zip(inputs, outputs)):
-        raise bench.MeasureError("no input is high when VDDD falls")
 
-    # A set bit follows VDDD up, and a clear one stays low
+    # Read OUT as VDDD returns with every input low, after latches were left set
+    if any(float(np.max(window(time, inp, vddd_back, stop))) > 0.5 * np.max(vddd) for inp in inputs):
+        raise bench.MeasureError("an input is high when VDDD returns")
+    returned = max(float(np.max(np.abs(window(time, out, vddd_back, stop)))) for out in outputs)
+
+    # Follow a set bit as VDDD rises, and hold a clear one low
     followed, held = [], []
     for inp, out in zip(inputs, outputs):
         if rail_error(time, inp, out, vddd, vcc, *present[0])[0]:
@@ -166,7 +168,7 @@ def figures(time, vcc, vddd, clr, inputs, outputs, supplies, detector, vddd_curr
 def measure(place):
     bench.check_operating_point(place)
     texts = bench.netlist_texts(place)
-    times = bench.parameters(texts[-1], [name.lower() for name in TIMES])
+    times = bench.parameters(texts[-1], TIMES)
     data = bench.vectors(place, "level_shift.raw")
     pick = lambda name: bench.vector(data, name)
     result = figures(pick("time"), pick(VCC), pick(VDDD), pick(CLR),

@@ -80,7 +80,8 @@ def case(rise=(1e-9, 1e-9), fall=(2e-9, 2e-9), high=(VCC, VCC), low=(0.0, 0.0), 
     in1, _ = pulse(edges1, VDDD)
     in2, _ = pulse(edges2)
     out1 = response(edges1, True, rise[0], fall[0], high[0], low[0], follow_at, powerup[0], ramp_peak[0])
-    out2 = response(edges2, False, rise[1], fall[1], high[1], low[0], None, powerup[1], ramp_peak[1]) if out2 is None else out2
+    if out2 is None:
+        out2 = response(edges2, False, rise[1], fall[1], high[1], low[0], None, powerup[1], ramp_peak[1])
     out3 = response([], False, 1e-9, 1e-9, low=low[1], powerup=powerup[2], ramp_peak=ramp_peak[2])
     in3 = np.zeros_like(TIME)
     shifter_supplies = [current(value, value) for value in currents]
@@ -112,6 +113,7 @@ def test_slowest_shifter_either_order(rise, fall):
 
 
 def test_inverted_output_fails():
+    print("level_shift: OUT2 inverted")
     edges2 = [4e-6, 4.5e-6, 5e-6]
     inverted = VCC - response(edges2, False, 1e-9, 2e-9)
     with pytest.raises(bench.MeasureError, match="does not follow"):
@@ -189,6 +191,7 @@ def test_set_latch_showing_as_vddd_returns(shifter):
 
 
 def test_trip_levels():
+    print("level_shift: CLR released at 0.7 V and asserted at 0.4 V of VDDD")
     found = case(release=0.7, assert_at=0.4)
     assert found["clr_release_vddd_v"] == pytest.approx(0.7, abs=0.005)
     assert found["clr_assert_vddd_v"] == pytest.approx(0.4, abs=0.005)
