@@ -11,7 +11,7 @@ xmsense x VDDD GND GND sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.
 
 * Power-up
 * Couple x to VCC, so that it rises with a supply ramp that the weak pull-up cannot follow.
-xcup VCC x cap_cmim w=4u l=4u ; 24 fF, holds x near VCC through a 1 us ramp
+xcup VCC x cap_cmim w=4u l=4u ; 24 fF, so that CLR takes over by about 1 V of a 1 us ramp
 
 * CLR driver
 xmp1 xb x VCC VCC sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small load on the weak node
