@@ -34,15 +34,15 @@ xdiv ckp ckn loip loin loqp loqn vbnd vcc 0 divider
 * LO loads: both mixers at zero baseband, on the summing loads, biased as in the top
 .include cells/bias.spice
 .include cells/mixer.spice
-xbias iref vbnd_bias vbnm vqb vblo vcc 0 bias
+xbias iref vbnd_bias vbnm vqb vblo vccbb vcc 0 vcc bias
 xcqb vcc vqb cap_cmim w=20u l=20u
 vbb bb_source 0 1.5
 rbip bb_source bbip 100
 rbin bb_source bbin 100
 rbqp bb_source bbqp 100
 rbqn bb_source bbqn 100
-xmi bbip bbin loip loin ifp ifn vqb vbnm vcc 0 tip tin mixer
-xmq bbqp bbqn loqp loqn ifp ifn vqb vbnm vcc 0 tqp tqn mixer
+xmi bbip bbin loip loin ifp ifn vqb vbnm vccbb 0 tip tin mixer
+xmq bbqp bbqn loqp loqn ifp ifn vqb vbnm vccbb 0 tqp tqn mixer
 xrlp vcc ifp 0 rsil w=2u l=35u
 xrln vcc ifn 0 rsil w=2u l=35u
 

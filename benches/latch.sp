@@ -4,7 +4,7 @@
 vcc vcc 0 {vdd}
 vref vref 0 {vdd}
 iref vref iref 100u
-xbias iref vbnd vbnm vqb vblo vcc 0 bias
+xbias iref vbnd vbnm vqb vblo vccbb vcc 0 vcc bias
 
 * both pairs of the divider's latch at its output level, each on a real 0.8 mA tail
 .include cells/divider.spice

@@ -11,7 +11,7 @@ iref vref iref 100u
 
 * bias, decoupled as in the top
 .include cells/bias.spice
-xbias iref vbnd vbnm vqb vblo vcc 0 bias
+xbias iref vbnd vbnm vqb vblo vccbb vcc 0 vcc bias
 xcqb vcc vqb cap_cmim w=20u l=20u
 xcblo vcc vblo cap_cmim w=20u l=20u
 
@@ -33,8 +33,8 @@ rbip bb_source bbip 100
 rbin bb_source bbin 100
 rbqp bb_source bbqp 100
 rbqn bb_source bbqn 100
-xmi bbip bbin loip loin ifp ifn vqb vbnm vcc 0 tip tin mixer
-xmq bbqp bbqn loqp loqn ifp ifn vqb vbnm vcc 0 tqp tqn mixer
+xmi bbip bbin loip loin ifp ifn vqb vbnm vccbb 0 tip tin mixer
+xmq bbqp bbqn loqp loqn ifp ifn vqb vbnm vccbb 0 tqp tqn mixer
 xrlp vcc ifp 0 rsil w=2u l=70u
 xrln vcc ifn 0 rsil w=2u l=70u
 

@@ -1,17 +1,23 @@
 * Bias generator
 
-.subckt bias IREF VBND VBNM VQB VBLO VCC GND
+* Enable inverter at VCC
+.subckt bias_inverter IN OUT VCC GND
+xmp OUT IN VCC VCC sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice the nFET, threshold near VCC/2
+xmn OUT IN GND GND sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; minimum drive, static load
+.ends bias_inverter
+
+.subckt bias IREF VBND VBNM VQB VBLO VCCBB VCC GND ENH
 
 * Reference core
 * Cascode the reference so that it sees the drain voltage of a diode.
-xmcasc IREF IREF refd GND sg13_hv_nmos w=20u l=1u ng=2 m=1 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; drops one gate voltage
+xmcasc refi refi refd GND sg13_hv_nmos w=20u l=1u ng=2 m=1 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; drops one gate voltage
 xmref refd core GND GND sg13_hv_nmos w=20u l=1u ng=2 m=1 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; LO tail diode, carries IREF
-xmhelp VCC IREF core GND sg13_hv_nmos w=60u l=2u ng=4 m=1 ad=11.4p as=15.9p pd=61.5u ps=92.1u ; mixer tail length, for the swap below
+xmhelp VCC refi core GND sg13_hv_nmos w=60u l=2u ng=4 m=1 ad=11.4p as=15.9p pd=61.5u ps=92.1u ; mixer tail length, for the swap below
 xmload core core GND GND sg13_hv_nmos w=20u l=1u ng=2 m=1 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; LO tail unit
 
 * VBND line
 * Drive the line open-loop from a copy of the core, so its load capacitance stays out of the IREF loop.
-xmcopyd VCC IREF VBND GND sg13_hv_nmos w=60u l=2u ng=4 m=2 ad=11.4p as=15.9p pd=61.5u ps=92.1u ; two core helpers
+xmcopyd VCC refi VBND GND sg13_hv_nmos w=60u l=2u ng=4 m=2 ad=11.4p as=15.9p pd=61.5u ps=92.1u ; two core helpers
 xmdiode VBND VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; line diode, 0.2 mA
 
 * VBNM line
@@ -19,12 +25,38 @@ xmdiode VBND VBND GND GND sg13_hv_nmos w=20u l=1u ng=2 m=2 ad=3.8p as=6.8p pd=20
 * and this copy needs no second reference current. The mixer tails run near weak inversion for
 * headroom at 1.3 V peak baseband, so each diode unit is ten core helpers wide and carries 83 uA.
 * One copy into five such diodes holds the unit current within 2.5% across the corners.
-xmcopym VQB IREF VBNM GND sg13_hv_nmos w=20u l=1u ng=2 m=1 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; sets 0.42 mA into the diodes
+* The copy hangs from VCC, not from the VBLO string: charging the line's 60 to 100 pF at enable
+* through the string pulled VBLO and VQB down by up to 1.3 V.
+xmcopym VCC refi VBNM GND sg13_hv_nmos w=20u l=1u ng=2 m=1 ad=3.8p as=6.8p pd=20.8u ps=41.4u ; sets 0.42 mA into the diodes
 xmdiodem VBNM VBNM GND GND sg13_hv_nmos w=600u l=2u ng=6 m=5 ad=114p as=144p pd=602u ps=803u ; mixer tail diode, 0.42 mA, drawn as the tail units
 
 * VBLO and VQB string
-* Reuse the 0.42 mA of the VBNM copy: its drain hangs from the string.
 xrlo VCC VBLO GND rppd w=4u l=10.6u ; 0.71 kohm, 0.30 V at 0.42 mA
 xrqb VBLO VQB GND rppd w=4u l=1.25u ; 0.10 kohm, 0.05 V
+xmstring VQB VBND GND GND sg13_hv_nmos w=21u l=1u ng=2 m=4 ad=4.0p as=7.1p pd=21.8u ps=43.4u ; four LO tail units, 0.42 mA, rises with VBND
+
+* Enable
+* Open the reference pin and stop every line while ENH is low. The pin then rises to VCC, where the
+* reference mirror feeding it delivers nothing; a clamp near its working level would draw the full
+* reference current.
+xinv ENH enb VCC GND bias_inverter
+xmpin IREF enb refi VCC sg13_hv_pmos w=40u l=0.5u ng=2 ad=6.8p as=13.6p pd=40.7u ps=81.4u ; about 0.3 kohm, keeps the pin within 40 mV of its level without the switch
+xmsupply VCCBB enb VCC VCC sg13_hv_pmos w=400u l=0.5u ng=20 ad=68p as=76p pd=434u ps=456u ; 2.1 mA of level shift, about 40 mV drop at ss_cold
+
+* Release delay
+* Hold the follower gates and both lines for about 35 ns after the pin switch closes, so that the
+* pin's charge, up to VCC on the outside capacitance, drains into the held gate net instead of
+* overdriving the copies. The lines then rise with the gate net as the reference charges it.
+xrdelay enb slow GND rhigh w=0.5u l=34u ; 100 kohm, 50 ns with 0.5 pF
+xcdelay slow GND cap_cmim w=18u l=18u ; 0.5 pF
+xbuffer slow slowb VCC GND bias_inverter
+xholder slowb hold VCC GND bias_inverter
+xmholdg refi hold GND GND sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; sinks the pin's charge and the reference
+xmholdd VBND hold GND GND sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; discharges 20 pF in nanoseconds
+xmholdm VBNM hold GND GND sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; discharges the tail gates
+
+* Enable wiring
+xcwe enb GND cparasitic c=20f ; to the two switches and the delay
+xcwh hold GND cparasitic c=30f ; to the three holds
 
 .ends bias

@@ -13,7 +13,9 @@ STOP = 400e-9
 OFFSET_LIMIT_V = 0.01
 
 FOLLOWER = "xmhelp"
-REFERENCE = "iref"
+PIN = "iref"
+REFERENCE = "refi"
+PROBE = f"v(xbias.{REFERENCE})"
 FOLLOWER_GATE = "follower_gate"
 RAILS = {"0", "gnd", "vcc"}
 
@@ -84,19 +86,19 @@ def measure(place, header, cells):
     # Close the loop: operating point, tail currents, reference step
     print("# bias_loop: closed loop, operating point and reference step", flush=True)
     bench.simulate(place, "closed", bench.deck("Bias loop closed", header, [cells, circuit],
-                                               [f"xbias {REFERENCE} vbnd vbnm vqb vblo vcc 0 bias"],
-                                               ["op", "wrdata closed_op.txt v(iref) v(vbnd) v(vbnm) i(vlotail) i(vmixtail)",
+                                               [f"xbias {PIN} vbnd vbnm vqb vblo vccbb vcc 0 vcc bias"],
+                                               ["op", f"wrdata closed_op.txt {PROBE} v({PIN}) v(vbnd) v(vbnm) i(vlotail) i(vmixtail)",
                                                 f"tran 10p {STOP:g} 0 20p", "wrdata step.txt v(xbias.core)"]))
     closed = operating_point(os.path.join(place, "closed_op.txt"))
 
     # Break the loop at the follower's gate, driven at the closed loop's own level
     print("# bias_loop: loop broken at the follower's gate, ac sweep", flush=True)
     bench.simulate(place, "open", bench.deck("Bias loop broken at the follower gate", header, [cells, opened, circuit],
-                                             [f"xbias {REFERENCE} vbnd vbnm vqb vblo vcc 0 {FOLLOWER_GATE} bias_open",
-                                              f"vtest {FOLLOWER_GATE} 0 dc {closed['v(iref)']:.10e} ac 1"],
-                                             ["op", "wrdata open_op.txt v(iref)", f"ac {SWEEP}",
-                                              f"let loop_gain = -v({REFERENCE})/v({FOLLOWER_GATE})", "wrdata loop.txt loop_gain"]))
-    offset = operating_point(os.path.join(place, "open_op.txt"))["v(iref)"] - closed["v(iref)"]
+                                             [f"xbias {PIN} vbnd vbnm vqb vblo vccbb vcc 0 vcc {FOLLOWER_GATE} bias_open",
+                                              f"vtest {FOLLOWER_GATE} 0 dc {closed[PROBE]:.10e} ac 1"],
+                                             ["op", f"wrdata open_op.txt {PROBE}", f"ac {SWEEP}",
+                                              f"let loop_gain = -{PROBE}/v({FOLLOWER_GATE})", "wrdata loop.txt loop_gain"]))
+    offset = operating_point(os.path.join(place, "open_op.txt"))[PROBE] - closed[PROBE]
     if abs(offset) > OFFSET_LIMIT_V:
         raise bench.MeasureError(f"the broken loop sits {1000 * offset:.1f} mV off the closed loop's reference level")
 
@@ -110,7 +112,7 @@ def measure(place, header, cells):
         "step_overshoot_pct": loop.overshoot(time, core, step_at),
         "lo_tail_ma": -1000 * closed["i(vlotail)"],
         "mixer_tail_ua": -1e6 * closed["i(vmixtail)"],
-        "iref_v": closed["v(iref)"],
+        "iref_v": closed[f"v({PIN})"],
         "vbnd_v": closed["v(vbnd)"],
         "vbnm_v": closed["v(vbnm)"],
     }

@@ -164,9 +164,9 @@ def test_open_copy_moves_the_follower_gate_and_keeps_a_replica():
     with open("cells/bias.spice") as file:
         text = bias_loop.open_copy(file.read())
     lines = {line.split()[0]: line.split() for line in text.split("\n") if line.startswith("x")}
-    assert text.startswith(".subckt bias_open iref vbnd vbnm vqb vblo vcc gnd follower_gate")
+    assert text.startswith(".subckt bias_open iref vbnd vbnm vqb vblo vccbb vcc gnd enh follower_gate")
     assert lines["xmhelp"][1:4] == ["vcc", "follower_gate", "core"]
-    assert lines["xmhelp_replica"][1:4] == ["vcc", "iref", "core_replica"]
+    assert lines["xmhelp_replica"][1:4] == ["vcc", "refi", "core_replica"]
     assert lines["xmload_replica"][1:3] == ["core_replica", "core_replica"]
     assert "xmref_replica" not in lines
     assert lines["xmhelp_replica"][4:] == lines["xmhelp"][4:]
@@ -174,7 +174,7 @@ def test_open_copy_moves_the_follower_gate_and_keeps_a_replica():
 
 
 def test_open_copy_without_the_follower_fails():
-    text = ".subckt bias IREF VCC GND\nxmref IREF IREF GND GND sg13_hv_nmos w=20u l=1u\n.ends bias\n"
+    text = ".subckt bias IREF VCC GND\nxmref refi refi GND GND sg13_hv_nmos w=20u l=1u\n.ends bias\n"
     with pytest.raises(bench.MeasureError, match="0 instances xmhelp"):
         bias_loop.open_copy(text)
 
