@@ -24,7 +24,8 @@ rbqn bb_source bbqn 100
 
 * modulator and IF VGA input
 .include cells/islquad.spice
-xdut vcc 0 lo bbip bbin bbqp bbqn ifp ifn iref islquad
+.include benches/modes.inc
+xdut vcc 0 lo bbip bbin bbqp bbqn ifp ifn iref vddd en 0 0 0 0 0 0 0 0 0 0 0 0 0 0 islquad
 xload ifp ifn irefl vccl 0 ifvga_input
 
 * start-up noise at one latch output

@@ -27,7 +27,10 @@ rbqp bb_source bbqp 100
 rbqn bb_source bbqn 100
 
 * modulator and IF VGA input
-xdut vcc 0 lo bbip bbin bbqp bbqn ifp ifn iref islquad
+* mode pins: EN high, zero trim
+vddd vddd 0 dc {0.4*vdd} pwl(0 0 {ramp} {0.4*vdd})
+ren vddd en 1k
+xdut vcc 0 lo bbip bbin bbqp bbqn ifp ifn iref vddd en 0 0 0 0 0 0 0 0 0 0 0 0 0 0 islquad
 xload ifp ifn irefl vccl 0 ifvga_input
 
 * Hold the clock

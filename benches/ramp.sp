@@ -29,7 +29,10 @@ rbqn bb_source bbqn 100
 
 * modulator and IF VGA input
 .include cells/islquad.spice
-xdut vcc 0 lo bbip bbin bbqp bbqn ifp ifn iref islquad
+* logic supply rises with VCC, EN held high by the logic, zero trim
+vddd vddd 0 pwl(0 0 {ramp_time} {0.4*vdd})
+ren vddd en 1k
+xdut vcc 0 lo bbip bbin bbqp bbqn ifp ifn iref vddd en 0 0 0 0 0 0 0 0 0 0 0 0 0 0 islquad
 xload ifp ifn irefl vccl 0 ifvga_input
 
 * start-up noise at one latch output
