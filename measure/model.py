@@ -33,6 +33,12 @@ WINDOWS = ((0.0, 0.0), (1.0, 0.0), (-1.0, 0.0), (0.0, 1.0), (0.0, -1.0),
            (0.0, -1.3), (0.0, -0.5), (0.0, 0.5), (0.0, 1.3),
            (1.3, 0.0), (0.5, 0.0), (-0.5, 0.0), (-1.3, 0.0))
 
+# Trim windows after them, at zero baseband: code +32 on TI alone, then on TQ alone
+TRIM_CODE = 32
+TRIM_PATHS = ("i", "q")
+TRIM_PINS = {"i": "ti5", "q": "tq5"}
+LOGIC_EDGE = 0.2e-9
+
 # Nodes of the run
 OUTPUT = ("v(ifp)", "v(ifn)")
 DRAIN_CURRENTS = {
@@ -41,7 +47,7 @@ DRAIN_CURRENTS = {
 }
 
 PARAMETERS = ("GAIN_I", "PHASE_I_DEG", "GAIN_RATIO", "QUADRATURE_ERROR_DEG", "OFFSET_I", "OFFSET_Q",
-              "C3_I", "C5_I", "C3_Q", "C5_Q", "LEAKAGE_RE", "LEAKAGE_IM")
+              "C3_I", "C5_I", "C3_Q", "C5_Q", "LEAKAGE_RE", "LEAKAGE_IM", "TRIM_STEP_I", "TRIM_STEP_Q")
 SAMPLE_HEADER = ["step", "time", "bb_i", "bb_q", "if_out"]
 
 # Icarus's words for a failed compile or run
@@ -62,7 +68,14 @@ def pin_waveform(levels, sign, timing):
     return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in points) + ")"
 
 
-def window_starts(timing, count=len(WINDOWS)):
+def code_waveform(index, timing, high):
+    """PWL of one trim bit at the logic level: high through window index alone."""
+    start = timing["window_first"] + index * timing["window_step"]
+    stop = start + timing["window_step"]
+    return f"pwl(0 0 {start:.9g} 0 {start + LOGIC_EDGE:.9g} {high:.6g} {stop:.9g} {high:.6g} {stop + LOGIC_EDGE:.9g} 0)"
+
+
+def window_starts(timing, count=len(WINDOWS) + len(TRIM_PATHS)):
     """Start of each window's integration, after its settling."""
     return [timing["window_first"] + index * timing["window_step"] + timing["window_settle"] for index in range(count)]
 
@@ -71,7 +84,10 @@ def transistor_deck(header, cells, timing, vdd, saves):
     stop = window_starts(timing)[-1] + 4 / signal.F_IF + 1e-9
     pins = {}
     for name, path, sign in (("bip", 0, 1), ("bin", 0, -1), ("bqp", 1, 1), ("bqn", 1, -1)):
-        pins[name] = pin_waveform([window[path] for window in WINDOWS], sign, timing)
+        pins[name] = pin_waveform([window[path] for window in WINDOWS] + [0.0] * len(TRIM_PATHS), sign, timing)
+    logic = 0.4 * vdd
+    codes = {TRIM_PINS[path]: code_waveform(len(WINDOWS) + index, timing, logic) for index, path in enumerate(TRIM_PATHS)}
+    bits = lambda path: " ".join(TRIM_PINS[path] if bit == 5 else "0" for bit in range(6, -1, -1))
     lines = [
         f"vcc vcc 0 {vdd:.6g}",
         f"vccl vccl 0 {vdd:.6g}",
@@ -82,7 +98,11 @@ def transistor_deck(header, cells, timing, vdd, saves):
         "rlo lo_source lo 50",
         *(f"v{name} {name}_source 0 {waveform}" for name, waveform in pins.items()),
         *(f"r{name} {name}_source b{name} 100" for name in pins),
-        "xdut vcc 0 lo bbip bbin bbqp bbqn ifp ifn iref islquad",
+        f"vddd vddd 0 {logic:.6g}",
+        "ren vddd en 1k",
+        *(f"v{pin} {pin}_source 0 {waveform}" for pin, waveform in codes.items()),
+        *(f"r{pin} {pin}_source {pin} 1k" for pin in codes),
+        f"xdut vcc 0 lo bbip bbin bbqp bbqn ifp ifn iref vddd en {bits('i')} {bits('q')} islquad",
         "xload ifp ifn irefl vccl 0 ifvga_input",
         *saves,
         ".save " + " ".join([*OUTPUT, *(name for pair in DRAIN_CURRENTS.values() for name in pair)]),
@@ -183,12 +203,37 @@ def fit(phasors, currents):
     }
 
 
-def response(parameters, level_i, level_q):
-    """The model's output phasor at DC baseband, from its own equations."""
+def path_gains(parameters):
+    """Complex gains of the I and Q paths, from the model's parameters."""
     gain_i = parameters["GAIN_I"] * np.exp(1j * math.radians(parameters["PHASE_I_DEG"]))
     gain_q = gain_i * parameters["GAIN_RATIO"] * np.exp(-1j * math.radians(90 - parameters["QUADRATURE_ERROR_DEG"]))
-    y_i = compress(level_i + parameters["OFFSET_I"], parameters["C3_I"], parameters["C5_I"])
-    y_q = compress(level_q + parameters["OFFSET_Q"], parameters["C3_Q"], parameters["C5_Q"])
+    return {"i": gain_i, "q": gain_q}
+
+
+def trim_steps(parameters, zero, coded, code=TRIM_CODE):
+    """Input-referred trim step of each path in volts per code, from the zero-input phasor and those at +code.
+
+    Each step is the change of the carrier along its own path's gain, so its sign is the DAC's own.
+    """
+    gains = path_gains(parameters)
+    steps = {}
+    for path in TRIM_PATHS:
+        if path not in coded:
+            raise bench.MeasureError(f"no trim window on {path.upper()}")
+        steps[f"TRIM_STEP_{path.upper()}"] = ((coded[path] - zero) / gains[path]).real / code
+        if steps[f"TRIM_STEP_{path.upper()}"] == 0:
+            raise bench.MeasureError(f"the trim code on {path.upper()} moves no carrier")
+    return steps
+
+
+def response(parameters, level_i, level_q, code_i=0, code_q=0):
+    """The model's output phasor at DC baseband and the given trim codes, from its own equations."""
+    gains = path_gains(parameters)
+    gain_i, gain_q = gains["i"], gains["q"]
+    shift_i = code_i * parameters.get("TRIM_STEP_I", 0.0)
+    shift_q = code_q * parameters.get("TRIM_STEP_Q", 0.0)
+    y_i = compress(level_i + parameters["OFFSET_I"] + shift_i, parameters["C3_I"], parameters["C5_I"])
+    y_q = compress(level_q + parameters["OFFSET_Q"] + shift_q, parameters["C3_Q"], parameters["C5_Q"])
     return gain_i * y_i + gain_q * y_q + parameters["LEAKAGE_RE"] + 1j * parameters["LEAKAGE_IM"]
 
 
@@ -333,6 +378,8 @@ def figures(parameters, transistor_image, image_run, sideband_run):
         "c3_q": parameters["C3_Q"],
         "c5_q": parameters["C5_Q"],
         "leakage_mv": 1000 * abs(parameters["LEAKAGE_RE"] + 1j * parameters["LEAKAGE_IM"]),
+        "trim_step_i_mv": 1000 * parameters["TRIM_STEP_I"],
+        "trim_step_q_mv": 1000 * parameters["TRIM_STEP_Q"],
     }
     notes = []
     if min(model_image, transistor_image) > NOISE_FLOOR_DBC:
@@ -363,7 +410,12 @@ def measure(place, header, cells):
     time = bench.vector(data, "time")
     output = bench.vector(data, OUTPUT[0]) - bench.vector(data, OUTPUT[1])
     drains = {path: current(data, pair[0]) - current(data, pair[1]) for path, pair in DRAIN_CURRENTS.items()}
-    phasors, currents = window_results(time, output, drains, window_starts(timing))
+    starts = window_starts(timing)
+    phasors, currents = window_results(time, output, drains, starts)
+    try:
+        coded = {path: signal.phasor(time, output, starts[len(WINDOWS) + index], 4) for index, path in enumerate(TRIM_PATHS)}
+    except signal.SignalError as error:
+        raise bench.MeasureError(str(error)) from None
     p_i = (phasors[(1.0, 0.0)] - phasors[(-1.0, 0.0)]) / 2
     p_q = (phasors[(0.0, 1.0)] - phasors[(0.0, -1.0)]) / 2
     transistor_image = phasor.image_dbc(p_i, p_q)
@@ -372,6 +424,7 @@ def measure(place, header, cells):
     # Fit and run the model
     print("# model: fit, then the model with 500 kHz tones in Icarus", flush=True)
     parameters = fit(phasors, currents)
+    parameters |= trim_steps(parameters, phasors[(0.0, 0.0)], coded)
     program = compile_model(place, parameters)
     image_run = tone(place, program, IMAGE_AMPLITUDE_V, parameters)
     sideband_run = tone(place, program, SIDEBAND_AMPLITUDE_V, parameters)

@@ -21,7 +21,8 @@ module tb_islquad;
     localparam int RECORD = 6080;
 
     // Cases, and the bins read from each
-    localparam int IDEAL = 0, SKEW = 1, SWAPPED = 2, COMPRESS = 3, EXPAND = 4, LEAKY = 5, CASES = 6;
+    localparam int IDEAL = 0, SKEW = 1, SWAPPED = 2, COMPRESS = 3, EXPAND = 4, LEAKY = 5, TRIMMED = 6, DISABLED = 7;
+    localparam int CASES = 8;
     localparam int WANTED = 0, IMAGE = 1, THIRD = 2, CARRIER = 3, BINS = 4;
 
     // Known parameters
@@ -31,6 +32,8 @@ module tb_islquad;
     localparam real EXPAND_C3 = 0.03, EXPAND_C5 = -0.01;
     localparam real LEAKY_OFFSET_I = 0.010, LEAKY_OFFSET_Q = -0.005;
     localparam real LEAKY_RE = 0.001, LEAKY_IM = -0.003;
+    localparam real STEP_I = 0.5e-3, STEP_Q = 0.4e-3;
+    localparam logic [6:0] CODE_I = {1'b1, 6'd20}, CODE_Q = {1'b0, 6'd12};
 
     logic lo = 1'b0;
     logic reset_n;
@@ -43,23 +46,29 @@ module tb_islquad;
     int failures = 0;
     int unknowns = 0;
     int nans_unreset = 0;
+    int disabled_moves = 0;
 
     // Models under test
-    islquad #(.GAIN_I(GAIN)) ideal (.lo, .reset_n, .bb_i, .bb_q, .if_out(out[IDEAL]));
+    islquad #(.GAIN_I(GAIN)) ideal (.lo, .reset_n, .en(1'b1), .ti(7'd0), .tq(7'd0), .bb_i, .bb_q, .if_out(out[IDEAL]));
     islquad #(.GAIN_I(GAIN), .PHASE_I_DEG(SKEW_PHASE_DEG), .GAIN_RATIO(SKEW_RATIO), .QUADRATURE_ERROR_DEG(SKEW_DEG))
-        skew (.lo, .reset_n, .bb_i, .bb_q, .if_out(out[SKEW]));
+        skew (.lo, .reset_n, .en(1'b1), .ti(7'd0), .tq(7'd0), .bb_i, .bb_q, .if_out(out[SKEW]));
     islquad #(.GAIN_I(GAIN), .QUADRATURE_ERROR_DEG(SWAPPED_DEG))
-        swapped (.lo, .reset_n, .bb_i, .bb_q, .if_out(out[SWAPPED]));
+        swapped (.lo, .reset_n, .en(1'b1), .ti(7'd0), .tq(7'd0), .bb_i, .bb_q, .if_out(out[SWAPPED]));
     islquad #(.GAIN_I(GAIN), .C3_I(COMPRESS_C3), .C3_Q(COMPRESS_C3))
-        compress (.lo, .reset_n, .bb_i, .bb_q, .if_out(out[COMPRESS]));
+        compress (.lo, .reset_n, .en(1'b1), .ti(7'd0), .tq(7'd0), .bb_i, .bb_q, .if_out(out[COMPRESS]));
     islquad #(.GAIN_I(GAIN), .C3_I(EXPAND_C3), .C5_I(EXPAND_C5), .C3_Q(EXPAND_C3), .C5_Q(EXPAND_C5))
-        expand (.lo, .reset_n, .bb_i, .bb_q, .if_out(out[EXPAND]));
+        expand (.lo, .reset_n, .en(1'b1), .ti(7'd0), .tq(7'd0), .bb_i, .bb_q, .if_out(out[EXPAND]));
     islquad #(.GAIN_I(GAIN), .OFFSET_I(LEAKY_OFFSET_I), .OFFSET_Q(LEAKY_OFFSET_Q),
               .LEAKAGE_RE(LEAKY_RE), .LEAKAGE_IM(LEAKY_IM))
-        leaky (.lo, .reset_n, .bb_i, .bb_q, .if_out(out[LEAKY]));
+        leaky (.lo, .reset_n, .en(1'b1), .ti(7'd0), .tq(7'd0), .bb_i, .bb_q, .if_out(out[LEAKY]));
+    islquad #(.GAIN_I(GAIN), .OFFSET_I(LEAKY_OFFSET_I), .OFFSET_Q(LEAKY_OFFSET_Q),
+              .LEAKAGE_RE(LEAKY_RE), .LEAKAGE_IM(LEAKY_IM), .TRIM_STEP_I(STEP_I), .TRIM_STEP_Q(STEP_Q))
+        trimmed (.lo, .reset_n, .en(1'b1), .ti(CODE_I), .tq(CODE_Q), .bb_i, .bb_q, .if_out(out[TRIMMED]));
+    islquad #(.GAIN_I(GAIN), .OFFSET_I(LEAKY_OFFSET_I), .LEAKAGE_RE(LEAKY_RE))
+        disabled (.lo, .reset_n, .en(1'b0), .ti(CODE_I), .tq(CODE_Q), .bb_i, .bb_q, .if_out(out[DISABLED]));
 
     // A model whose reset is never asserted, so the NaN check is seen to fire
-    islquad #(.GAIN_I(GAIN)) unreset (.lo, .reset_n(1'b1), .bb_i, .bb_q, .if_out(out_unreset));
+    islquad #(.GAIN_I(GAIN)) unreset (.lo, .reset_n(1'b1), .en(1'b1), .ti(7'd0), .tq(7'd0), .bb_i, .bb_q, .if_out(out_unreset));
 
     function automatic real magnitude(input int index, input int bin);
         return $sqrt(bins_re[index][bin] ** 2 + bins_im[index][bin] ** 2) * 2.0 / RECORD;
@@ -72,7 +81,8 @@ module tb_islquad;
     function automatic bit state_unknown();
         // Test each state on its own, because iverilog 13 reads $isunknown of a concatenation wrongly
         return $isunknown(ideal.phase) || $isunknown(skew.phase) || $isunknown(swapped.phase)
-            || $isunknown(compress.phase) || $isunknown(expand.phase) || $isunknown(leaky.phase);
+            || $isunknown(compress.phase) || $isunknown(expand.phase) || $isunknown(leaky.phase)
+            || $isunknown(trimmed.phase) || $isunknown(disabled.phase);
     endfunction
 
     task automatic check(input string name, input real found, input real expected, input real tolerance);
@@ -89,6 +99,7 @@ module tb_islquad;
         for (int index = 0; index < CASES; index++)
             if (out[index] != out[index]) unknowns++;
         if (out_unreset != out_unreset) nans_unreset++;
+        if (out[DISABLED] != 0.0 || disabled.phase !== 3'd0) disabled_moves++;
         if (step < FIRST) return;
         for (int bin = 0; bin < BINS; bin++) begin
             theta = 2.0 * PI * bin_hz[bin] * step / SAMPLE_HZ;
@@ -183,6 +194,15 @@ module tb_islquad;
         leak_im = -GAIN * LEAKY_OFFSET_Q + LEAKY_IM;
         check("carrier from offsets and residual (V)", magnitude(LEAKY, CARRIER), $sqrt(leak_re ** 2 + leak_im ** 2), 1e-9);
         check("leaky wanted sideband (V)", magnitude(LEAKY, WANTED), GAIN * AMPLITUDE, 1e-9);
+
+        // Trim codes add their steps to each path's offset, with the sign bit negative
+        leak_re = GAIN * (LEAKY_OFFSET_I - 20 * STEP_I) + LEAKY_RE;
+        leak_im = -GAIN * (LEAKY_OFFSET_Q + 12 * STEP_Q) + LEAKY_IM;
+        check("carrier at trim codes -20 and +12 (V)", magnitude(TRIMMED, CARRIER), $sqrt(leak_re ** 2 + leak_im ** 2), 1e-9);
+        check("trimmed wanted sideband (V)", magnitude(TRIMMED, WANTED), GAIN * AMPLITUDE, 1e-9);
+
+        // EN low: zero output and a divider that holds its reset state
+        check("samples with output or divider moving while disabled", disabled_moves, 0, 0);
 
         if (failures > 0) $fatal(1, "FAIL tb_islquad: %0d checks failed", failures);
         $display("PASS tb_islquad: every check passed");

@@ -15,6 +15,8 @@ module tone_tb #(
     parameter real C5_Q = 0.0,
     parameter real LEAKAGE_RE = 0.0,
     parameter real LEAKAGE_IM = 0.0,
+    parameter real TRIM_STEP_I = 0.0,
+    parameter real TRIM_STEP_Q = 0.0,
     parameter real LO_HZ = 1.52e9,
     parameter real TONE_HZ = 500e3
 );
@@ -36,8 +38,8 @@ module tone_tb #(
         .GAIN_I(GAIN_I), .PHASE_I_DEG(PHASE_I_DEG), .GAIN_RATIO(GAIN_RATIO),
         .QUADRATURE_ERROR_DEG(QUADRATURE_ERROR_DEG), .OFFSET_I(OFFSET_I), .OFFSET_Q(OFFSET_Q),
         .C3_I(C3_I), .C5_I(C5_I), .C3_Q(C3_Q), .C5_Q(C5_Q),
-        .LEAKAGE_RE(LEAKAGE_RE), .LEAKAGE_IM(LEAKAGE_IM)
-    ) dut (.lo, .reset_n, .bb_i, .bb_q, .if_out);
+        .LEAKAGE_RE(LEAKAGE_RE), .LEAKAGE_IM(LEAKAGE_IM), .TRIM_STEP_I(TRIM_STEP_I), .TRIM_STEP_Q(TRIM_STEP_Q)
+    ) dut (.lo, .reset_n, .en(1'b1), .ti(7'd0), .tq(7'd0), .bb_i, .bb_q, .if_out);
 
     initial begin
         if (!$value$plusargs("amplitude=%f", amplitude) || !$value$plusargs("samples=%s", path))
@@ -64,6 +66,8 @@ module tone_tb #(
         $display("parameter C5_Q %.17g", C5_Q);
         $display("parameter LEAKAGE_RE %.17g", LEAKAGE_RE);
         $display("parameter LEAKAGE_IM %.17g", LEAKAGE_IM);
+        $display("parameter TRIM_STEP_I %.17g", TRIM_STEP_I);
+        $display("parameter TRIM_STEP_Q %.17g", TRIM_STEP_Q);
 
         // Write each sample as the output held after its LO edge
         $fdisplay(file, "step time bb_i bb_q if_out");

@@ -16,6 +16,7 @@ RECORD = round(SAMPLE_HZ / model.TONE_HZ)
 
 IDEAL = dict(GAIN_I=0.19, PHASE_I_DEG=0.0, GAIN_RATIO=1.0, QUADRATURE_ERROR_DEG=0.0, OFFSET_I=0.0, OFFSET_Q=0.0,
              C3_I=0.0, C5_I=0.0, C3_Q=0.0, C5_Q=0.0, LEAKAGE_RE=0.0, LEAKAGE_IM=0.0)
+STEPS = dict(TRIM_STEP_I=4e-4, TRIM_STEP_Q=-3.5e-4)
 SKEWED = IDEAL | dict(PHASE_I_DEG=37.0, GAIN_RATIO=1.01, QUADRATURE_ERROR_DEG=0.7, OFFSET_I=0.004, OFFSET_Q=-0.003,
                       C3_I=-0.04, C5_I=0.006, C3_Q=0.02, C5_Q=-0.003, LEAKAGE_RE=1e-4, LEAKAGE_IM=-2e-4)
 
@@ -67,6 +68,35 @@ def test_fit_recovers_known_parameters(changes):
     found = model.fit(*windows(known))
     for name, value in known.items():
         assert found[name] == pytest.approx(value, rel=1e-6, abs=1e-9), name
+
+
+@pytest.mark.parametrize("steps", [STEPS, dict(TRIM_STEP_I=-2.5e-4, TRIM_STEP_Q=5e-4)])
+def test_trim_steps_recovered_with_their_signs_and_paths(steps):
+    print("trim steps of", steps)
+    known = SKEWED | steps
+    fitted = model.fit(*windows(known))
+    zero = model.response(known, 0.0, 0.0)
+    coded = {"i": model.response(known, 0.0, 0.0, model.TRIM_CODE, 0), "q": model.response(known, 0.0, 0.0, 0, model.TRIM_CODE)}
+    found = model.trim_steps(fitted, zero, coded)
+    for name, value in steps.items():
+        assert found[name] == pytest.approx(value, rel=2e-3), name
+
+
+def test_trim_step_of_a_dead_dac_or_missing_window_fails():
+    fitted = model.fit(*windows(SKEWED))
+    zero = model.response(SKEWED, 0.0, 0.0)
+    with pytest.raises(bench.MeasureError, match="moves no carrier"):
+        model.trim_steps(fitted, zero, {"i": zero, "q": zero})
+    with pytest.raises(bench.MeasureError, match="no trim window"):
+        model.trim_steps(fitted, zero, {"i": zero * 1.1})
+
+
+def test_trim_bit_is_high_in_its_window_alone():
+    timing = dict(window_first=12e-9, window_step=15e-9)
+    points = [float(word) for word in model.code_waveform(2, timing, 1.2)[4:-1].split()]
+    pairs = list(zip(points[::2], points[1::2]))
+    assert pairs == [(0.0, 0.0), (pytest.approx(42e-9), 0.0), (pytest.approx(42.2e-9), 1.2),
+                     (pytest.approx(57e-9), 1.2), (pytest.approx(57.2e-9), 0.0)]
 
 
 def test_fit_of_each_compression_sign():
@@ -249,8 +279,8 @@ def test_image_error_is_magnitude_in_both_orders():
     time, samples = tone_samples(IDEAL | dict(GAIN_RATIO=1.02), 1.0)
     run = model.sidebands(time, samples)
     model_image = model.ratio_db(run["wanted"], run["image"])
-    above, _ = model.figures(IDEAL | dict(GAIN_RATIO=1.02), model_image - 1.25, run, run)
-    below, _ = model.figures(IDEAL | dict(GAIN_RATIO=1.02), model_image + 0.5, run, run)
+    above, _ = model.figures(IDEAL | STEPS | dict(GAIN_RATIO=1.02), model_image - 1.25, run, run)
+    below, _ = model.figures(IDEAL | STEPS | dict(GAIN_RATIO=1.02), model_image + 0.5, run, run)
     assert above["image_error_db"] == pytest.approx(1.25, abs=1e-9)
     assert below["image_error_db"] == pytest.approx(0.5, abs=1e-9)
     assert above["gain_ratio_db"] == pytest.approx(20 * math.log10(1.02), abs=1e-12)
@@ -260,9 +290,9 @@ def test_noise_floor_note_only_when_both_images_are_high():
     run = model.sidebands(*tone_samples(IDEAL | dict(GAIN_RATIO=1.0001), 1.0))
     model_image = model.ratio_db(run["wanted"], run["image"])
     assert model_image > 80
-    _, notes = model.figures(IDEAL, model_image + 3, run, run)
+    _, notes = model.figures(IDEAL | STEPS, model_image + 3, run, run)
     assert any("simulation noise" in note for note in notes)
-    _, notes = model.figures(IDEAL, 40.0, run, run)
+    _, notes = model.figures(IDEAL | STEPS, 40.0, run, run)
     assert not notes
 
 
@@ -313,7 +343,7 @@ def test_fitted_model_in_icarus(tmp_path, monkeypatch):
     need_icarus()
     monkeypatch.chdir(ROOT)
     parameters = model.fit(*windows(IDEAL | dict(GAIN_RATIO=1.02, QUADRATURE_ERROR_DEG=-1.0, C3_I=-0.05, C3_Q=-0.05,
-                                                  OFFSET_I=0.003, LEAKAGE_IM=2e-4)))
+                                                  OFFSET_I=0.003, LEAKAGE_IM=2e-4))) | STEPS
     program = model.compile_model(str(tmp_path), parameters)
     image_run = model.tone(str(tmp_path), program, 1.0, parameters)
     sideband_run = model.tone(str(tmp_path), program, 1.3, parameters)
@@ -331,17 +361,17 @@ def test_icarus_error_fails(tmp_path, monkeypatch):
     broken.write_text("module islquad(input logic lo);\n  real x = ;\nendmodule\n")
     monkeypatch.setattr(model, "MODEL", str(broken))
     with pytest.raises(bench.MeasureError, match="error|code"):
-        model.compile_model(str(tmp_path), IDEAL)
+        model.compile_model(str(tmp_path), IDEAL | STEPS)
     with pytest.raises(bench.MeasureError, match="not installed"):
         model.run(["no-such-tool"], str(tmp_path), "none.log")
 
 
 def test_parameter_echo_must_match():
-    text = "\n".join(f"parameter {name} {value!r}" for name, value in IDEAL.items())
-    model.echoed(text, IDEAL)
+    text = "\n".join(f"parameter {name} {value!r}" for name, value in (IDEAL | STEPS).items())
+    model.echoed(text, IDEAL | STEPS)
     with pytest.raises(bench.MeasureError, match="GAIN_RATIO"):
-        model.echoed(text, IDEAL | dict(GAIN_RATIO=1.5))
+        model.echoed(text, IDEAL | STEPS | dict(GAIN_RATIO=1.5))
     with pytest.raises(bench.MeasureError, match="echo"):
-        model.echoed(text.replace("C5_Q", "C5"), IDEAL)
+        model.echoed(text.replace("C5_Q", "C5"), IDEAL | STEPS)
     with pytest.raises(bench.MeasureError, match="garbled"):
-        model.echoed(text.replace("parameter GAIN_I 0.19", "parameter GAIN_I 0.1.9"), IDEAL)
+        model.echoed(text.replace("parameter GAIN_I 0.19", "parameter GAIN_I 0.1.9"), IDEAL | STEPS)
