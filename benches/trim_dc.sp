@@ -86,7 +86,8 @@ xproben holdp proben c6 c5 c4 c3 c2 c1 c0 vbnm vccprobe 0 trim_dac
 dc vcode -63 63 1
 write trim_codes.raw
 
-* gain at code 0: the differential at +-20 mV, and the common mode at +-10 mV
+* gain at code 0: the differential at +-20 mV, and the common mode at +-10 mV. Offsets are
+* referred to the source's differential, as the phasor bench's are.
 alter vcode dc = 0
 dc vdp -0.01 0.01 0.02 vdn -0.01 0.01 0.02
 write trim_gain.raw
