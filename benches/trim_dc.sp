@@ -14,7 +14,7 @@ irefl vref irefl 100u
 
 * bias and its decoupling, as in the top
 .include cells/bias.spice
-xbias iref vbnd vbnm vqb vblo vcc 0 bias
+xbias iref vbnd vbnm vqb vblo vccbb vcc 0 vcc bias
 xcqb vcc vqb cap_cmim w=20u l=20u
 xclo vcc vblo cap_cmim w=20u l=20u
 
@@ -39,7 +39,7 @@ rbbn bbn_source bbn 100
 * mixer on the summing loads and the IF VGA input
 .include cells/mixer.spice
 .include cells/ifvga_input.spice
-xdut bbp bbn lop lon ifp ifn vqb vbnm vcc 0 tailp tailn mixer
+xdut bbp bbn lop lon ifp ifn vqb vbnm vccbb 0 tailp tailn mixer
 xrlp vcc ifp 0 rsil w=2u l=70u
 xrln vcc ifn 0 rsil w=2u l=70u
 xload ifp ifn irefl vccl 0 ifvga_input

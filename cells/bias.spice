@@ -33,7 +33,7 @@ xmdiodem VBNM VBNM GND GND sg13_hv_nmos w=600u l=2u ng=6 m=5 ad=114p as=144p pd=
 * VBLO and VQB string
 xrlo VCC VBLO GND rppd w=4u l=10.6u ; 0.71 kohm, 0.30 V at 0.42 mA
 xrqb VBLO VQB GND rppd w=4u l=1.25u ; 0.10 kohm, 0.05 V
-xmstring VQB VBND GND GND sg13_hv_nmos w=21u l=1u ng=2 m=4 ad=4.0p as=7.1p pd=21.8u ps=43.4u ; four LO tail units, 0.42 mA, rises with VBND
+xmstring VQB VBND GND GND sg13_hv_nmos w=19.2u l=1u ng=2 m=4 ad=3.6p as=6.5p pd=20.0u ps=39.8u ; 0.42 mA, rises with VBND; 21 um gave 0.46 mA and put VQB 20 mV low
 
 * Enable
 * Open the reference pin and stop every line while ENH is low. The pin then rises to VCC, where the

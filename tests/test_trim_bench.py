@@ -1,0 +1,85 @@
+"""Known answers of the trim search bench."""
+
+import math
+
+import pytest
+
+from measure import bench, trim_bench
+
+
+def carrier(offset_i, offset_q, code_i=0, code_q=0, step=0.4e-3, gain=0.136, leak=0j):
+    """Zero-input carrier of a modulator whose paths add in quadrature (Q lags I), offsets in volts."""
+    return gain * (offset_i + code_i * step) - 1j * gain * (offset_q + code_q * step) + leak
+
+
+def search(offset_i, offset_q, **keywords):
+    code = trim_bench.PROBE_CODE
+    return (carrier(offset_i, offset_q, **keywords), carrier(offset_i, offset_q, code, 0, **keywords),
+            carrier(offset_i, offset_q, 0, code, **keywords))
+
+
+def test_solved_codes_cancel_known_offsets_of_both_signs():
+    print("offsets of +8.1 and -6.0 mV with a 0.4 mV step want codes -20 and +15")
+    solution = trim_bench.solve(*search(8.1e-3, -6.0e-3))
+    assert (solution.code_i, solution.code_q) == (-20, 15)
+    assert solution.exact_i == pytest.approx(-20.25)
+    assert solution.exact_q == pytest.approx(15.0)
+
+
+def test_paths_are_not_exchanged():
+    print("an offset on Q alone is trimmed on Q alone")
+    solution = trim_bench.solve(*search(0.0, 10e-3))
+    assert (solution.code_i, solution.code_q) == (0, -25)
+
+
+def test_leakage_residual_folds_into_the_codes():
+    print("a residual carrier on the I axis moves the I code by its size in steps")
+    solution = trim_bench.solve(*search(0.0, 0.0, leak=0.136 * 2e-3))
+    assert (solution.code_i, solution.code_q) == (-5, 0)
+
+
+def test_code_beyond_full_scale_fails_and_names_it():
+    print("an offset of 30 mV needs 75 steps of 0.4 mV, beyond 63")
+    with pytest.raises(bench.MeasureError, match="-75 and 0 lie beyond full scale"):
+        trim_bench.solve(*search(30e-3, 0.0))
+
+
+def test_leakage_figures_known():
+    print("1 uV of trimmed carrier under 136 mV is 102.7 dBc")
+    solution = trim_bench.solve(*search(8e-3, -8e-3))
+    found = trim_bench.figures(solution, carrier(8e-3, -8e-3), 1e-6 + 0j, 0.136 + 0j)
+    assert found["leakage_trimmed_dbc"] == pytest.approx(20 * math.log10(0.136 / 1e-6))
+    assert found["leakage_untrimmed_dbc"] == pytest.approx(20 * math.log10(1 / math.hypot(8e-3, 8e-3)))
+    assert (found["code_i"], found["code_q"]) == (-20, 20)
+
+
+def test_zero_carrier_fails():
+    solution = trim_bench.solve(*search(8e-3, -8e-3))
+    with pytest.raises(bench.MeasureError, match="exactly zero"):
+        trim_bench.figures(solution, carrier(8e-3, -8e-3), 0j, 0.136 + 0j)
+
+
+def test_code_pins_sign_and_magnitude():
+    print("code -37 sets the sign and 100101, code 5 sets 000101")
+    found = trim_bench.code_parameters(-37, 5)
+    assert [found[f"ti{bit}"] for bit in range(6, -1, -1)] == [1, 1, 0, 0, 1, 0, 1]
+    assert [found[f"tq{bit}"] for bit in range(6, -1, -1)] == [0, 0, 0, 0, 1, 0, 1]
+    assert list(found)[:7] == [f"ti{bit}" for bit in range(6, -1, -1)]
+
+
+def test_search_deck_runs_each_code_pair_from_its_own_operating_point():
+    text = trim_bench.search_deck("header.spice", "cells.spice", 3.0, [])
+    control = text.split(".control")[1]
+    assert control.count("reset") == 2 and control.count("tran ") == 3
+    assert control.index("alterparam ti5=1") < control.index("write search_i.raw")
+    assert control.index("alterparam tq5=1") > control.index("write search_i.raw")
+    assert "{ti5*1.2}" in text and "xdut vcc 0 lo bbip bbin bbqp bbqn ifp ifn iref vddd en ti6" in text
+
+
+def test_check_deck_steps_to_one_volt_on_i_with_the_offsets():
+    text = trim_bench.check_deck("header.spice", "cells.spice", 3.0, [], -20, 20)
+    line = next(line for line in text.split("\n") if line.startswith("vbip "))
+    points = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    levels = points[1::2]
+    assert levels[0] == pytest.approx(1.5 + 0.004) and levels[-1] == pytest.approx(1.5 + 0.504)
+    assert ".param ti6=1" in text and ".param tq6=0" in text
