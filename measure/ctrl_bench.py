@@ -15,6 +15,9 @@ SHOWN = 10
 
 def counts(text):
     """The testbench's closing counts; each must appear exactly once, as a whole number."""
+    errors = [line.strip() for line in text.splitlines() if re.match(r"(ERROR|Error|error)\b", line)]
+    if errors:
+        raise bench.MeasureError(f"the testbench reported {errors[0]!r}")
     found = {}
     for line in text.splitlines():
         words = line.split("=")
@@ -56,9 +59,6 @@ def measure(place, root=ROOT):
     sources = [os.path.join(root, source) for source in SOURCES]
     run(["iverilog", "-g2012", "-o", target, *sources], place, "iverilog.log")
     text = run(["vvp", "-n", target], place, "vvp.log")
-    errors = [line.strip() for line in text.splitlines() if re.match(r"(ERROR|Error|error)\b", line)]
-    if errors:
-        raise bench.MeasureError(f"vvp: {errors[0]}")
     found = counts(text)
     failed = [line.strip() for line in text.splitlines() if line.startswith("FAIL")]
     notes = failed[:SHOWN] + ([f"and {len(failed) - SHOWN} more failures"] if len(failed) > SHOWN else [])

@@ -48,6 +48,12 @@ def test_missing_or_garbled_counts_fail(name, message):
         ctrl_bench.counts(case(name))
 
 
+def test_error_line_fails():
+    print("a log with an error line must fail, though its counts are clean")
+    with pytest.raises(bench.MeasureError, match="reported"):
+        ctrl_bench.counts("ERROR: rtl/tb_islquad_ctrl.sv:12: a planted error\n" + case("tb_pass.log"))
+
+
 def test_empty_log_fails():
     print("an empty log must fail")
     with pytest.raises(bench.MeasureError, match="did not print"):
@@ -88,7 +94,7 @@ def test_run_time_error_fails(tmp_path):
     source = tmp_path / "rtl" / "tb_islquad_ctrl.sv"
     source.write_text(source.read_text().replace('$display("checks = %0d", checks);',
                                                  '$error("a planted error"); $display("checks = %0d", checks);'))
-    with pytest.raises(bench.MeasureError, match="vvp: ERROR"):
+    with pytest.raises(bench.MeasureError, match="reported 'ERROR"):
         ctrl_bench.measure(run, str(tmp_path))
 
 
