@@ -25,7 +25,7 @@ THREADS = "1"
 SLACK = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$", re.M)
 PATH_TYPE = re.compile(r"^Path Type: (\S+)\s*$", re.M)
 ROUTER_COUNT = re.compile(r"Number of violations = (\S+?)\.?\s*$", re.M)
-DRC_COUNT = re.compile(r"Number of DRC errors for maximum rule set: (\S+)\s*$", re.M)
+DRC_VERDICT = re.compile(r"KLayout DRC Check (Passed|Failed)")
 SUMMARY_ROW = re.compile(r"\|\s*(Status|Outcome|Errors)\s*\|\s*(.*?)\s*\|\s*$", re.M)
 
 
@@ -70,7 +70,7 @@ def router_violations(text):
 
 
 def drc_markers(report, log):
-    """Markers of the kit's DRC report, by rule, checked against the count in its log."""
+    """Markers of the kit's merged DRC report, by rule, checked against the verdict in its log."""
     try:
         root = ElementTree.fromstring(report)
     except ElementTree.ParseError as error:
@@ -85,12 +85,12 @@ def drc_markers(report, log):
             raise bench.MeasureError("a DRC marker names no rule")
         rule = category.strip("'")
         rules[rule] = rules.get(rule, 0) + 1
-    counts = DRC_COUNT.findall(log)
-    if not counts:
-        raise bench.MeasureError("the DRC log gives no error count")
+    verdicts = DRC_VERDICT.findall(log)
+    if not verdicts:
+        raise bench.MeasureError("the DRC log gives no verdict")
     total = sum(rules.values())
-    if integer(counts[-1], "DRC errors") != total:
-        raise bench.MeasureError(f"the DRC log counts {counts[-1]} errors and its report {total}")
+    if (verdicts[-1] == "Passed") != (total == 0):
+        raise bench.MeasureError(f"the DRC log says {verdicts[-1]} and its report holds {total} markers")
     return total, rules
 
 
@@ -154,7 +154,7 @@ def run(label, command, log, place, extra=None):
 def read(path):
     if not os.path.exists(path):
         raise bench.MeasureError(f"{path} is missing")
-    with open(path, errors="replace") as file:
+    with open(path, encoding="utf-8", errors="replace") as file:
         return file.read()
 
 
@@ -197,13 +197,13 @@ def timing(place, results, corner):
 
 
 def drc(place, gds):
-    """The kit's KLayout deck, main and extra rules, on the final GDS. Density is left to the chip's fill."""
+    """The kit's KLayout deck on the final GDS: main and extra rules and antennas, density left to the chip's fill."""
     folder = os.path.join(place, "drc")
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
     deck = os.path.join(environment("PDK_ROOT"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
     command = [environment("PYTHON_EXE"), deck, f"--path={gds}", f"--topcell={DESIGN}", "--mp=1",
-               f"--density_thr={THREADS}", "--no_density", f"--run_dir={folder}"]
+               f"--density_thr={THREADS}", "--no_density", "--antenna", f"--run_dir={folder}"]
     # The deck exits 1 both on markers and on a crash, so its report and log decide
     print("ctrl_flow: the kit's DRC deck, log drc.log", flush=True)
     with open(os.path.join(place, "drc.log"), "w") as file:

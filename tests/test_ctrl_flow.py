@@ -10,7 +10,7 @@ CASES = os.path.join(os.path.dirname(__file__), "cases", "ctrl")
 
 
 def case(name):
-    with open(os.path.join(CASES, name)) as file:
+    with open(os.path.join(CASES, name), encoding="utf-8") as file:
         return file.read()
 
 
@@ -90,8 +90,9 @@ def test_drc_markers_by_rule():
 
 @pytest.mark.parametrize("report, log, message", [
     ("drc_truncated.lyrdb", "drc_markers.log", "not readable"),
-    ("drc_markers.lyrdb", "drc_clean.log", "counts 0 errors and its report 3"),
-    ("drc_clean.lyrdb", "lvs_pass.log", "no error count"),
+    ("drc_markers.lyrdb", "drc_clean.log", "says Passed and its report holds 3 markers"),
+    ("drc_clean.lyrdb", "drc_markers.log", "says Failed and its report holds 0 markers"),
+    ("drc_clean.lyrdb", "lvs_pass.log", "no verdict"),
 ])
 def test_bad_drc_results_fail(report, log, message):
     print(f"{report} with {log} must fail")
