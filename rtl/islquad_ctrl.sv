@@ -13,14 +13,14 @@ module islquad_ctrl (
 
     localparam int FRAME = 16;
 
-    // CSB high or RESETN low clears the frame state at once, so an aborted frame leaves nothing
-    // behind for the next one. The outputs see RESETN alone.
-    logic       frame_clear_n;
-    logic [4:0] count;
-    logic       writing;
+    logic        frame_clear_n;
+    logic [4:0]  count;
+    logic        writing;
     logic [13:0] shift;
     logic [14:0] contents;
 
+    // Clear the frame state at once while CSB is high or RESETN low, so that an aborted frame
+    // leaves nothing behind for the next one. The outputs see RESETN alone.
     assign frame_clear_n = RESETN & ~CSB;
     assign contents = {EN, TI, TQ};
 

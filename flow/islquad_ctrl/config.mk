@@ -22,9 +22,9 @@ export HOLD_SLACK_MARGIN = 0.1
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Routing tracks on the cells' own grid, and a lighter layer adjustment
+# Routing tracks on the cells' own grid, and a global routing layer adjustment of 0.3
 export MAKE_TRACKS = $(FLOW_DIR)make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 
-# Fill without decap cells, which the detailed router leaves unclean
+# Plain fill cells, since the kit's decap cells can break rule M1.b
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
