@@ -135,3 +135,13 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Serial control register: its testbench in Icarus, and its flow through OpenROAD with timing, DRC
+# and LVS of the result
+.PHONY: ctrl-check ctrl-flow
+ctrl-check:
+	@mkdir -p build/ctrl_bench
+	$(PYTHON) -m measure.ctrl_bench build/ctrl_bench --check
+
+ctrl-flow:
+	$(PYTHON) -m measure.ctrl_flow build/ctrl_flow
