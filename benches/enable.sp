@@ -1,13 +1,13 @@
 * islquad enable bench
 
-* Start enabled, because with every tail off the kit's HBTs stall the operating point. EN falls at
-* t_off, the logic supply is removed at t_vddd_off and returns at t_vddd_on with EN still low, and
-* EN rises again at t_on.
-.param t_off=5n
-.param t_vddd_off=120n
-.param t_vddd_on=150n
-.param t_on=170n
-.param stop=400n
+* Start in standby with the logic supply up. The logic supply is removed at t_vddd_off and returns at
+* t_vddd_on with EN still low, and EN rises at t_on. With VDDD absent at the start, the kit's HBTs
+* stall the operating point, and a start from an enabled circuit would measure the mixers' inner
+* nodes still charging through the quads long after EN falls, not the standby current.
+.param t_vddd_off=10n
+.param t_vddd_on=25n
+.param t_on=40n
+.param stop=280n
 .param logic_edge=0.2n
 .param pin_capacitance=2p
 
@@ -30,7 +30,7 @@ xmirinl irefl_gate irefl_gate vccl vccl sg13_hv_pmos w=40u l=1u ng=4 ad=7.6p as=
 xmiroutl irefl irefl_gate vccl vccl sg13_hv_pmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.5u ps=62.1u
 
 * EN from the logic through 1 kohm of driver; zero trim
-ven en_source 0 pwl(0 {0.4*vdd} {t_off} {0.4*vdd} {t_off+logic_edge} 0 {t_on} 0 {t_on+logic_edge} {0.4*vdd})
+ven en_source 0 pwl(0 0 {t_on} 0 {t_on+logic_edge} {0.4*vdd})
 ren en_source en 1k
 
 * LO at 0 dBm from 50 ohm

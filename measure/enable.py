@@ -12,7 +12,9 @@ LINE_SHARE = 0.01
 FLAT_SHARE = 0.2
 LO_PER_PERIOD = 4
 SETTLED_PERIODS = 4
-STANDBY_SPAN = 10e-9
+# Standby windows hold whole LO periods, so that the LO's own current through the input stage cancels
+STANDBY_SPAN = 12 / (4 * signal.F_IF)
+STANDBY_GAP = 0.5e-9
 
 # Nodes of the bench
 OUTPUT = ("v(ifp)", "v(ifn)")
@@ -112,7 +114,7 @@ def dip(time, value, start, stop, settled):
 def measure(place):
     bench.check_operating_point(place)
     texts = bench.netlist_texts(place)
-    timing = bench.parameters(texts[-1], ["t_off", "t_vddd_off", "t_vddd_on", "t_on", "stop"])
+    timing = bench.parameters(texts[-1], ["t_vddd_off", "t_vddd_on", "t_on", "stop"])
     data = bench.vectors(place, "enable.raw")
     time = bench.vector(data, "time")
     if time[-1] < timing["stop"] * (1 - 1e-6):
@@ -121,10 +123,10 @@ def measure(place):
     output = bench.vector(data, OUTPUT[0]) - bench.vector(data, OUTPUT[1])
     lo_i = bench.vector(data, LO_I[0]) - bench.vector(data, LO_I[1])
 
-    # Standby: after EN falls, with the logic supply absent, and once it returns with EN low
-    windows = {"standby_en_low_ua": (timing["t_vddd_off"] - STANDBY_SPAN, timing["t_vddd_off"] - 1e-9),
-               "standby_vddd_off_ua": (timing["t_vddd_on"] - STANDBY_SPAN, timing["t_vddd_on"] - 1e-9),
-               "standby_vddd_return_ua": (timing["t_on"] - STANDBY_SPAN, timing["t_on"] - 1e-9)}
+    # Standby: EN low, then with the logic supply absent, and once it returns with EN still low
+    ends = {"standby_en_low_ua": timing["t_vddd_off"], "standby_vddd_off_ua": timing["t_vddd_on"],
+            "standby_vddd_return_ua": timing["t_on"]}
+    windows = {name: (end - STANDBY_GAP - STANDBY_SPAN, end - STANDBY_GAP) for name, end in ends.items()}
     result = {name: 1e6 * standby_current(time, supply, mirror, *window) for name, window in windows.items()}
     result["standby_ua"] = max(result[name] for name in windows)
     try:

@@ -9,9 +9,8 @@ from measure import bench, enable, raw
 
 F_LO = 1.52e9
 F_IF = F_LO / 4
-T_OFF, T_VDDD_OFF, T_VDDD_ON, T_ON, STOP = 5e-9, 40e-9, 60e-9, 80e-9, 280e-9
+T_VDDD_OFF, T_VDDD_ON, T_ON, STOP = 10e-9, 25e-9, 40e-9, 240e-9
 DECK = f"""* enable
-.param t_off={T_OFF * 1e9:g}n
 .param t_vddd_off={T_VDDD_OFF * 1e9:g}n
 .param t_vddd_on={T_VDDD_ON * 1e9:g}n
 .param t_on={T_ON * 1e9:g}n
@@ -34,14 +33,14 @@ def run_folder(path, output_tau=20e-9, line_taus=None, divider_delay=20e-9, dips
     line_taus = line_taus or {}
     dips = dips or {}
     time = np.arange(0, stop + 2.5e-12, 5e-12)
-    on = (time >= T_ON) | (time < T_OFF)
-    amplitude = np.where(time < T_OFF, 0.136, np.where(on, 0.136 * (1 - np.exp(-np.clip(time - T_ON, 0, None) / output_tau)), 0.0))
+    on = time >= T_ON
+    amplitude = np.where(on, 0.136 * (1 - np.exp(-np.clip(time - T_ON, 0, None) / output_tau)), 0.0)
     output = amplitude * np.cos(2 * np.pi * F_IF * time + 0.4)
     count = time >= T_ON + divider_delay
     divided = 0.3 * np.tanh(20 * np.sin(2 * np.pi * F_IF * (time - T_ON - divider_delay)))
     lo_i = np.where(count, divided, 0.3 * np.tanh(20 * np.sin(2 * np.pi * F_LO / 2 * time)))
-    supply = np.select([time < T_OFF, time < T_VDDD_OFF, time < T_VDDD_ON, time < T_ON],
-                       [-17e-3, -standby[0], -standby[1], -standby[2]], -17e-3)
+    supply = np.select([time < T_VDDD_OFF, time < T_VDDD_ON, time < T_ON], [-standby[0], -standby[1], -standby[2]], -17e-3)
+    supply = supply + 50e-6 * np.sin(2 * np.pi * F_LO * time)
     vectors = {"time": time, "v(ifp)": 2.75 + output / 2, "v(ifn)": 2.75 - output / 2,
                "v(lo)": 0.316 * np.sin(2 * np.pi * F_LO * time), "v(xdut.loip)": 2.0 + lo_i / 2,
                "v(xdut.loin)": 2.0 - lo_i / 2, "i(vcc)": supply, "i(vddd)": np.full_like(time, -1e-9),
@@ -49,7 +48,6 @@ def run_folder(path, output_tau=20e-9, line_taus=None, divider_delay=20e-9, dips
     for name, final in FINALS.items():
         start = 3.0 if name in enable.STRING else 0.0
         line = rise(time, T_ON, line_taus.get(name, 5e-9), final, start)
-        line = np.where(time < T_OFF, final, line)
         if name in dips:
             line = line - dips[name] * np.exp(-((time - T_ON - 80e-9) / 5e-9) ** 2)
         vectors[enable.LINES[name]] = line
