@@ -49,16 +49,16 @@ xload ifp ifn irefl vccl 0 ifvga_input
 vccdac vccdac 0 {vdd}
 xtrim tailp tailn c6 c5 c4 c3 c2 c1 c0 vbnm vccdac 0 trim_dac
 
-* code from -63 to 63 (sign and magnitude), each bit at 0 or VCC through the level
-* shifter's 1 kohm
+* code from -63 to 63 (sign and magnitude) through 1 kohm: the sign at 0 or VCC as its level
+* shifter gives it, the magnitude bits at 0 or VDDD (0.4 VCC) straight from the logic
 vcode code 0 0
 bc6 c6_source 0 v = v(code) < -0.5 ? {vdd} : 0
-bc5 c5_source 0 v = {vdd} * (floor((abs(v(code)) + 0.5) / 32) - 2 * floor((abs(v(code)) + 0.5) / 64))
-bc4 c4_source 0 v = {vdd} * (floor((abs(v(code)) + 0.5) / 16) - 2 * floor((abs(v(code)) + 0.5) / 32))
-bc3 c3_source 0 v = {vdd} * (floor((abs(v(code)) + 0.5) / 8) - 2 * floor((abs(v(code)) + 0.5) / 16))
-bc2 c2_source 0 v = {vdd} * (floor((abs(v(code)) + 0.5) / 4) - 2 * floor((abs(v(code)) + 0.5) / 8))
-bc1 c1_source 0 v = {vdd} * (floor((abs(v(code)) + 0.5) / 2) - 2 * floor((abs(v(code)) + 0.5) / 4))
-bc0 c0_source 0 v = {vdd} * (floor(abs(v(code)) + 0.5) - 2 * floor((abs(v(code)) + 0.5) / 2))
+bc5 c5_source 0 v = {0.4*vdd} * (floor((abs(v(code)) + 0.5) / 32) - 2 * floor((abs(v(code)) + 0.5) / 64))
+bc4 c4_source 0 v = {0.4*vdd} * (floor((abs(v(code)) + 0.5) / 16) - 2 * floor((abs(v(code)) + 0.5) / 32))
+bc3 c3_source 0 v = {0.4*vdd} * (floor((abs(v(code)) + 0.5) / 8) - 2 * floor((abs(v(code)) + 0.5) / 16))
+bc2 c2_source 0 v = {0.4*vdd} * (floor((abs(v(code)) + 0.5) / 4) - 2 * floor((abs(v(code)) + 0.5) / 8))
+bc1 c1_source 0 v = {0.4*vdd} * (floor((abs(v(code)) + 0.5) / 2) - 2 * floor((abs(v(code)) + 0.5) / 4))
+bc0 c0_source 0 v = {0.4*vdd} * (floor(abs(v(code)) + 0.5) - 2 * floor((abs(v(code)) + 0.5) / 2))
 rc6 c6_source c6 1k
 rc5 c5_source c5 1k
 rc4 c4_source c4 1k

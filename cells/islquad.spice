@@ -4,22 +4,11 @@
 + TI6 TI5 TI4 TI3 TI2 TI1 TI0 TQ6 TQ5 TQ4 TQ3 TQ2 TQ1 TQ0
 
 * mode inputs from the logic supply
+* EN and the two sign bits cross to VCC. The trim magnitudes drive the DACs' core switches at VDDD.
 xdetect VDDD clr VCC GND vddd_detect
 xsen EN enh clr VDDD VCC GND level_shift
 xsi6 TI6 ci6 clr VDDD VCC GND level_shift
-xsi5 TI5 ci5 clr VDDD VCC GND level_shift
-xsi4 TI4 ci4 clr VDDD VCC GND level_shift
-xsi3 TI3 ci3 clr VDDD VCC GND level_shift
-xsi2 TI2 ci2 clr VDDD VCC GND level_shift
-xsi1 TI1 ci1 clr VDDD VCC GND level_shift
-xsi0 TI0 ci0 clr VDDD VCC GND level_shift
 xsq6 TQ6 cq6 clr VDDD VCC GND level_shift
-xsq5 TQ5 cq5 clr VDDD VCC GND level_shift
-xsq4 TQ4 cq4 clr VDDD VCC GND level_shift
-xsq3 TQ3 cq3 clr VDDD VCC GND level_shift
-xsq2 TQ2 cq2 clr VDDD VCC GND level_shift
-xsq1 TQ1 cq1 clr VDDD VCC GND level_shift
-xsq0 TQ0 cq0 clr VDDD VCC GND level_shift
 
 * bias and LO path
 xbias IREF vbnd vbnm vqb vblo vccbb VCC GND enh bias
@@ -32,8 +21,8 @@ xmi BBIP BBIN loip loin IFP IFN vqb vbnm vccbb GND tip tin mixer
 xmq BBQP BBQN loqp loqn IFP IFN vqb vbnm vccbb GND tqp tqn mixer
 
 * carrier-leakage trim
-xti tip tin ci6 ci5 ci4 ci3 ci2 ci1 ci0 vbnm VCC GND trim_dac
-xtq tqp tqn cq6 cq5 cq4 cq3 cq2 cq1 cq0 vbnm VCC GND trim_dac
+xti tip tin ci6 TI5 TI4 TI3 TI2 TI1 TI0 vbnm VCC GND trim_dac
+xtq tqp tqn cq6 TQ5 TQ4 TQ3 TQ2 TQ1 TQ0 vbnm VCC GND trim_dac
 
 * summing loads
 xrlp VCC IFP GND rsil w=2u l=70u ; 250 ohm, 1 mA of the four mixer tails sets VCC - 0.25 V
