@@ -58,7 +58,9 @@ xload ifp ifn irefl vccl 0 ifvga_input
 .save v(xdut.xmi.dp) v(xdut.xmi.dn) v(xdut.tip) v(xdut.tin)
 .save @n.xdut.xmi.xm1.nsg13_hv_nmos[vdss] @n.xdut.xmi.xm2.nsg13_hv_nmos[vdss]
 
-.tran 2p 106n 0 4p
+* Cap the step at 8 ps. Caps of 4, 6 and 8 ps gave the same figures within the scatter that numerical
+* noise puts on an image near 64 dBc (63.0 to 64.3 dBc), and 8 ps runs a third faster.
+.tran 2p 106n 0 8p
 
 .control
 run

@@ -43,7 +43,9 @@ xload ifp ifn irefl vccl 0 ifvga_input
 .save v(xdut.xmi.dp) v(xdut.xmi.dn) v(xdut.tip) v(xdut.tin)
 .save @n.xdut.xmi.xm1.nsg13_hv_nmos[vdss] @n.xdut.xmi.xm2.nsg13_hv_nmos[vdss]
 
-.tran 2p 112n 0 5p
+* Cap the step at 10 ps. At ss_cold, 5 and 10 ps gave the wanted sideband, the image and the
+* third-order sideband within 0.05 dB of each other, and 10 ps runs a sixth faster.
+.tran 2p 112n 0 10p
 
 .control
 run

@@ -38,6 +38,8 @@ TRIM_CODE = 32
 TRIM_PATHS = ("i", "q")
 TRIM_PINS = {"i": "ti5", "q": "tq5"}
 LOGIC_EDGE = 0.2e-9
+# Step limit of the transistor run, as the phasor bench's
+STEP_LIMIT = "8p"
 
 # Nodes of the run
 OUTPUT = ("v(ifp)", "v(ifn)")
@@ -109,7 +111,7 @@ def transistor_deck(header, cells, timing, vdd, saves):
     ]
     includes = [cells, os.path.abspath(TOP), os.path.abspath(KICK)]
     return bench.deck("islquad model fit, transistors", header, includes, lines,
-                      [f"tran 2p {stop:.6g} 0 4p", "write transistors.raw"])
+                      [f"tran 2p {stop:.6g} 0 {STEP_LIMIT}", "write transistors.raw"])
 
 
 def current(data, name):

@@ -22,6 +22,8 @@ WINDOW_SETTLE = 8e-9
 WINDOW_STEP = WINDOW_SETTLE + 4 / signal.F_IF + 0.2e-9
 BASEBAND_EDGE = 1e-9
 PATHS = ("i", "q")
+# Step limit of every run, as the phasor bench's
+STEP_LIMIT = "8p"
 
 OUTPUT = ("v(ifp)", "v(ifn)")
 
@@ -81,10 +83,10 @@ def search_deck(header, cells, vdd, saves):
     """
     stop = WINDOW_FIRST + WINDOW_SETTLE + 4 / signal.F_IF + 0.5e-9
     lines = circuit(vdd, code_parameters(0, 0), [(0.0, OFFSET_I_V)], saves)
-    control = [f"tran 2p {stop:.6g} 0 4p", "write search_zero.raw"]
+    control = [f"tran 2p {stop:.6g} 0 {STEP_LIMIT}", "write search_zero.raw"]
     for path in PATHS:
         control += [*(f"alterparam {name}={level}" for name, level in code_parameters(*((PROBE_CODE, 0) if path == "i" else (0, PROBE_CODE))).items()),
-                    "reset", f"tran 2p {stop:.6g} 0 4p", f"write search_{path}.raw"]
+                    "reset", f"tran 2p {stop:.6g} 0 {STEP_LIMIT}", f"write search_{path}.raw"]
     return bench.deck("islquad trim search", header, [cells, os.path.abspath(TOP), os.path.abspath(KICK)], lines, control)
 
 
@@ -94,7 +96,7 @@ def check_deck(header, cells, vdd, saves, code_i, code_q):
     drive = [(0.0, OFFSET_I_V), (WINDOW_FIRST + WINDOW_STEP, DRIVE_V + OFFSET_I_V)]
     lines = circuit(vdd, code_parameters(code_i, code_q), drive, saves)
     return bench.deck("islquad trim check", header, [cells, os.path.abspath(TOP), os.path.abspath(KICK)], lines,
-                      [f"tran 2p {stop:.6g} 0 4p", "write check.raw"])
+                      [f"tran 2p {stop:.6g} 0 {STEP_LIMIT}", "write check.raw"])
 
 
 def window_phasors(place, name, starts):
