@@ -58,7 +58,8 @@ xload ifp ifn irefl vccl 0 ifvga_input
 .save v(ifp) v(ifn) v(lo) i(vcc) i(vddd) i(vimir) v(iref) v(xdut.loip) v(xdut.loin)
 .save v(xdut.vbnd) v(xdut.vbnm) v(xdut.vqb) v(xdut.vblo)
 
-.tran 2p {stop} 0 10p
+* Cap the step at 20 ps. At tt, 10 and 20 ps gave the same standby, enable time and dip.
+.tran 2p {stop} 0 20p
 
 .control
 run

@@ -43,7 +43,9 @@ xload ifp ifn irefl vccl 0 ifvga_input
 .save v(xdut.xlo.basep) v(xdut.xlo.basen)
 .save v(iref) v(xdut.vbnd) v(xdut.vbnm) v(xdut.vqb) v(xdut.vblo)
 
-.tran 2p {ramp_time+40n} 0 10p
+* Cap the step at 20 ps. At tt, 10 and 20 ps gave the same settling, swing, lags and collector to
+* emitter voltage (lags within 0.3 mV), and 20 ps runs a quarter faster.
+.tran 2p {ramp_time+40n} 0 20p
 
 .control
 run

@@ -279,3 +279,81 @@ of collector to emitter on the IF VGA input pair. Both sources now start from th
 swing. In the first layout the qbp track ran beside OUTN alone, an imbalance of 0.7 fF that put
 0.085 mV of LO on the output of the mixer alone and read 61 dBc of carrier leakage in the whole
 circuit. A VCC track now shields the outputs from the bases, and the feedthrough is 0.010 mV.
+
+Enable bench: operating point with every tail off
+-------------------------------------------------
+
+The first enable bench started with VDDD absent and EN low. Its operating point failed in gmin and
+source stepping, with the LO input's npn13G2 at zero current, which the kit's self-heating model
+stalls on. A start with VDDD up and EN low converges (dynamic gmin stepping), so the bench now starts
+there and removes VDDD later.
+
+Standby read while the mixers still charged
+-------------------------------------------
+
+A version of the enable bench that started enabled and let EN fall read 27 uA of standby 100 ns
+later and 11 uA at 160 ns, still falling. With the tails off, each mixer's source and drain nodes
+(about 12 pF a mixer) charge up through the quads, whose current falls off slowly as they turn off.
+Started in standby, the same circuit draws 2.0 uA at tt. Standby is a static figure, so the bench
+measures it from a standby operating point, over whole LO periods.
+
+VBLO string copy at 0.46 mA
+---------------------------
+
+The string's own copy, four LO tail units on VBND at 21 um, carried 0.46 mA rather than 0.42 mA,
+which put VQB 20 mV low and took 33 mV of headroom from the baseband pair at tt. At 19.2 um it
+carries 0.42 mA.
+
+Trim DAC: step, replica and current
+-----------------------------------
+
+The first LSB was sized from dI x Rdeg / 2 at the gate and gave 0.556 mV at tt. Referred to the
+baseband pins, the level shift's gain of 0.84 and the pair's body effect raise the step by about
+1.37, so the units were narrowed to 4.8 um on 10.4 um (0.418 mV at tt). The first replica of the
+summing node had its gates grounded and read 6 fF under the node it copies, because the drain
+overlap capacitance follows the gate voltage; its gate now sits on VBNM. An ammeter in the DAC's
+ground read nothing, because ngspice takes a node named GND as ground; the DAC's current is read
+as the rise of the VCC current.
+
+Trim code changes kick VBNM
+---------------------------
+
+Switching a bit on pulls its source's foot from about 0.47 V to ground, and the source's gate
+capacitance takes VBNM with it: code 0 to 63 dips VBNM by 31 mV and takes 45 ns to settle to
+0.1 mV (0 to 16: 20 mV and 46 ns). A search with three code pairs in one transient would need
+about 50 ns after each change. The trim bench instead runs each code pair from its own operating
+point in one ngspice session, which keeps the sample's mismatch.
+
+Mode blocks tripled the whole circuit's run time
+------------------------------------------------
+
+With fifteen level shifters, the detector and both DACs (232 transistors on a circuit of about 40),
+the phasor bench took 8.2 CPU minutes at tt instead of 2.4. The kit's MOS models are compiled PSP
+models, evaluated in full at every step whether the device moves or not: a 30 ns run spent 93 s
+loading the matrix against 28 s without the mode blocks, over the same 7,518 timepoints. The trim
+magnitudes now switch the DACs' feet with core nFETs straight from VDDD, so only EN and the two sign
+bits keep level shifters, and the DAC's replica is one copy of its six sources (79 transistors in
+all, 59 s for the same run). The phasor, model and trim runs are capped at 8 ps and the tone run at
+10 ps, where 4 ps and 5 ps had set the step count without moving any figure.
+
+Level shifter output during the supply ramp
+-------------------------------------------
+
+The first VDDD detector released the shifters only once VCC passed about 1.5 V, because its long
+pull-up could not follow a 1 us ramp, and OUT rose to 0.39 V on the way. A 24 fF MIM from the
+detector's node to VCC brings CLR up with the ramp; OUT now peaks at 0.17 to 0.27 V at VCC of 0.6 to
+1.1 V, below the bias inverter's threshold at that supply. A set input also beat CLR while VDDD rose
+(OUT high at VDDD 0.78 V with CLR released at 0.88 V), so the output stage became NOR(latch, CLR) and
+the detector's sense device was widened to release CLR at 0.54 to 0.75 V. The bench first never
+tested the clear device; VDDD now returns with every input low after falling with OUT high.
+
+Control register: testbench and flow
+------------------------------------
+
+Icarus raises no edge for a variable that gets its value in its declaration, so the first
+testbench never reset the register; the inputs now start unknown and RESETN falls at 1 ns. A frame
+counter that wrapped passed a 20-bit frame, so the long frames are 48 bits. The flow's own DRC deck
+gave 15 density and fill markers on the bare block, which belong to the chip's fill; the flow script
+runs the kit's deck without density rules. The kit's LVS in its flat mode turned standard-cell pin
+labels into net names and reported a mismatch; its deep mode matches, and fails on two flops with
+their D inputs exchanged.

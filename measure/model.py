@@ -33,11 +33,11 @@ WINDOWS = ((0.0, 0.0), (1.0, 0.0), (-1.0, 0.0), (0.0, 1.0), (0.0, -1.0),
            (0.0, -1.3), (0.0, -0.5), (0.0, 0.5), (0.0, 1.3),
            (1.3, 0.0), (0.5, 0.0), (-0.5, 0.0), (-1.3, 0.0))
 
-# Trim windows after them, at zero baseband: code +32 on TI alone, then on TQ alone
+# Trim runs after them, in the same session, each from its own operating point at zero baseband:
+# code +32 on TI alone, then on TQ alone. A code change inside a run pulls VBNM down for about 45 ns.
 TRIM_CODE = 32
 TRIM_PATHS = ("i", "q")
 TRIM_PINS = {"i": "ti5", "q": "tq5"}
-LOGIC_EDGE = 0.2e-9
 # Step limit of the transistor run, as the phasor bench's
 STEP_LIMIT = "8p"
 
@@ -70,27 +70,21 @@ def pin_waveform(levels, sign, timing):
     return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in points) + ")"
 
 
-def code_waveform(index, timing, high):
-    """PWL of one trim bit at the logic level: high through window index alone."""
-    start = timing["window_first"] + index * timing["window_step"]
-    stop = start + timing["window_step"]
-    return f"pwl(0 0 {start:.9g} 0 {start + LOGIC_EDGE:.9g} {high:.6g} {stop:.9g} {high:.6g} {stop + LOGIC_EDGE:.9g} 0)"
-
-
-def window_starts(timing, count=len(WINDOWS) + len(TRIM_PATHS)):
+def window_starts(timing, count=len(WINDOWS)):
     """Start of each window's integration, after its settling."""
     return [timing["window_first"] + index * timing["window_step"] + timing["window_settle"] for index in range(count)]
 
 
 def transistor_deck(header, cells, timing, vdd, saves):
     stop = window_starts(timing)[-1] + 4 / signal.F_IF + 1e-9
+    trim_stop = window_starts(timing, 1)[0] + 4 / signal.F_IF + 0.5e-9
     pins = {}
     for name, path, sign in (("bip", 0, 1), ("bin", 0, -1), ("bqp", 1, 1), ("bqn", 1, -1)):
-        pins[name] = pin_waveform([window[path] for window in WINDOWS] + [0.0] * len(TRIM_PATHS), sign, timing)
+        pins[name] = pin_waveform([window[path] for window in WINDOWS], sign, timing)
     logic = 0.4 * vdd
-    codes = {TRIM_PINS[path]: code_waveform(len(WINDOWS) + index, timing, logic) for index, path in enumerate(TRIM_PATHS)}
     bits = lambda path: " ".join(TRIM_PINS[path] if bit == 5 else "0" for bit in range(6, -1, -1))
     lines = [
+        *(f".param {pin}=0" for pin in TRIM_PINS.values()),
         f"vcc vcc 0 {vdd:.6g}",
         f"vccl vccl 0 {vdd:.6g}",
         f"vref vref 0 {vdd:.6g}",
@@ -102,16 +96,19 @@ def transistor_deck(header, cells, timing, vdd, saves):
         *(f"r{name} {name}_source b{name} 100" for name in pins),
         f"vddd vddd 0 {logic:.6g}",
         "ren vddd en 1k",
-        *(f"v{pin} {pin}_source 0 {waveform}" for pin, waveform in codes.items()),
-        *(f"r{pin} {pin}_source {pin} 1k" for pin in codes),
+        *(f"v{pin} {pin}_source 0 {{{pin}*{logic:.6g}}}" for pin in TRIM_PINS.values()),
+        *(f"r{pin} {pin}_source {pin} 1k" for pin in TRIM_PINS.values()),
         f"xdut vcc 0 lo bbip bbin bbqp bbqn ifp ifn iref vddd en {bits('i')} {bits('q')} islquad",
         "xload ifp ifn irefl vccl 0 ifvga_input",
         *saves,
         ".save " + " ".join([*OUTPUT, *(name for pair in DRAIN_CURRENTS.values() for name in pair)]),
     ]
     includes = [cells, os.path.abspath(TOP), os.path.abspath(KICK)]
-    return bench.deck("islquad model fit, transistors", header, includes, lines,
-                      [f"tran 2p {stop:.6g} 0 {STEP_LIMIT}", "write transistors.raw"])
+    control = [f"tran 2p {stop:.6g} 0 {STEP_LIMIT}", "write transistors.raw"]
+    for path in TRIM_PATHS:
+        control += [*(f"alterparam {pin}={int(pin == TRIM_PINS[path])}" for pin in TRIM_PINS.values()),
+                    "reset", f"tran 2p {trim_stop:.6g} 0 {STEP_LIMIT}", f"write trim_{path}.raw"]
+    return bench.deck("islquad model fit, transistors", header, includes, lines, control)
 
 
 def current(data, name):
@@ -404,7 +401,7 @@ def measure(place, header, cells):
         top_text = file.read()
 
     # Run the transistors through the windows
-    print(f"# model: transistor run, {len(WINDOWS)} windows", flush=True)
+    print(f"# model: transistor run, {len(WINDOWS)} baseband windows and {len(TRIM_PATHS)} trim windows", flush=True)
     probe = transistor_deck(header, cells, timing, bench.number(vdd), [])
     saves = netlist.save_lines([cell_text, top_text, probe])
     bench.simulate(place, "transistors", transistor_deck(header, cells, timing, bench.number(vdd), saves))
@@ -414,10 +411,14 @@ def measure(place, header, cells):
     drains = {path: current(data, pair[0]) - current(data, pair[1]) for path, pair in DRAIN_CURRENTS.items()}
     starts = window_starts(timing)
     phasors, currents = window_results(time, output, drains, starts)
-    try:
-        coded = {path: signal.phasor(time, output, starts[len(WINDOWS) + index], 4) for index, path in enumerate(TRIM_PATHS)}
-    except signal.SignalError as error:
-        raise bench.MeasureError(str(error)) from None
+    coded = {}
+    for path in TRIM_PATHS:
+        trimmed = bench.vectors(place, f"trim_{path}.raw")
+        difference = bench.vector(trimmed, OUTPUT[0]) - bench.vector(trimmed, OUTPUT[1])
+        try:
+            coded[path] = signal.phasor(bench.vector(trimmed, "time"), difference, starts[0], 4)
+        except signal.SignalError as error:
+            raise bench.MeasureError(str(error)) from None
     p_i = (phasors[(1.0, 0.0)] - phasors[(-1.0, 0.0)]) / 2
     p_q = (phasors[(0.0, 1.0)] - phasors[(0.0, -1.0)]) / 2
     transistor_image = phasor.image_dbc(p_i, p_q)

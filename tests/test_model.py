@@ -91,12 +91,16 @@ def test_trim_step_of_a_dead_dac_or_missing_window_fails():
         model.trim_steps(fitted, zero, {"i": zero * 1.1})
 
 
-def test_trim_bit_is_high_in_its_window_alone():
-    timing = dict(window_first=12e-9, window_step=15e-9)
-    points = [float(word) for word in model.code_waveform(2, timing, 1.2)[4:-1].split()]
-    pairs = list(zip(points[::2], points[1::2]))
-    assert pairs == [(0.0, 0.0), (pytest.approx(42e-9), 0.0), (pytest.approx(42.2e-9), 1.2),
-                     (pytest.approx(57e-9), 1.2), (pytest.approx(57.2e-9), 0.0)]
+def test_trim_runs_set_one_code_each_from_their_own_operating_point():
+    timing = dict(window_first=12e-9, window_step=18.7e-9, window_settle=8e-9, edge=1e-9, common=1.5)
+    text = model.transistor_deck("header.spice", "cells.spice", timing, 3.0, [])
+    control = text.split(".control")[1]
+    assert control.count("reset") == 2 and control.count("tran ") == 3
+    first = control.index("write trim_i.raw")
+    assert control.rindex("alterparam ti5=1", 0, first) > control.index("write transistors.raw")
+    assert control.index("alterparam tq5=1") > first and control.index("alterparam ti5=0") > first
+    assert "vti5 ti5_source 0 {ti5*1.2}" in text and ".param tq5=0" in text
+    assert " vddd en 0 ti5 0 0 0 0 0 0 tq5 0 0 0 0 0 islquad" in text
 
 
 def test_fit_of_each_compression_sign():
