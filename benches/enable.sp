@@ -1,13 +1,14 @@
 * islquad enable bench
 
 * Start in standby with the logic supply up. The logic supply is removed at t_vddd_off and returns at
-* t_vddd_on with EN still low, and EN rises at t_on. With VDDD absent at the start, the kit's HBTs
-* stall the operating point, and a start from an enabled circuit would measure the mixers' inner
-* nodes still charging through the quads long after EN falls, not the standby current.
+* t_vddd_on with EN still low, EN rises at t_on and falls again at t_off. With VDDD absent at the
+* start, the kit's HBTs stall the operating point. Standby is taken before EN rises, because after
+* EN falls the mixers' inner nodes charge through the quads for a few hundred nanoseconds.
 .param t_vddd_off=10n
 .param t_vddd_on=25n
 .param t_on=40n
-.param stop=280n
+.param t_off=280n
+.param stop=380n
 .param logic_edge=0.2n
 .param pin_capacitance=2p
 
@@ -30,7 +31,7 @@ xmirinl irefl_gate irefl_gate vccl vccl sg13_hv_pmos w=40u l=1u ng=4 ad=7.6p as=
 xmiroutl irefl irefl_gate vccl vccl sg13_hv_pmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.5u ps=62.1u
 
 * EN from the logic through 1 kohm of driver; zero trim
-ven en_source 0 pwl(0 0 {t_on} 0 {t_on+logic_edge} {0.4*vdd})
+ven en_source 0 pwl(0 0 {t_on} 0 {t_on+logic_edge} {0.4*vdd} {t_off} {0.4*vdd} {t_off+logic_edge} 0)
 ren en_source en 1k
 
 * LO at 0 dBm from 50 ohm
@@ -55,7 +56,7 @@ xload ifp ifn irefl vccl 0 ifvga_input
 .include build/benches/kick.inc
 
 .include build/benches/enable.save.inc
-.save v(ifp) v(ifn) v(lo) i(vcc) i(vddd) i(vimir) v(iref) v(xdut.loip) v(xdut.loin)
+.save v(ifp) v(ifn) v(lo) v(vcc) i(vcc) i(vddd) i(vimir) v(iref) v(xdut.loip) v(xdut.loin)
 .save v(xdut.vbnd) v(xdut.vbnm) v(xdut.vqb) v(xdut.vblo)
 
 * Cap the step at 20 ps. At tt, 10 and 20 ps gave the same standby, enable time and dip.

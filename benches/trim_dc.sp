@@ -44,21 +44,24 @@ xrlp vcc ifp 0 rsil w=2u l=70u
 xrln vcc ifn 0 rsil w=2u l=70u
 xload ifp ifn irefl vccl 0 ifvga_input
 
-* trim DAC on the mixer's tails, its supply measured apart
+* trim DAC on the mixer's tails, through ammeters, its logic supply measured apart
 .include cells/trim_dac.spice
-vccdac vccdac 0 {vdd}
-xtrim tailp tailn c6 c5 c4 c3 c2 c1 c0 vbnm vccdac 0 trim_dac
+vdddac vdddac 0 {0.4*vdd}
+vtrimp tailp trimp 0
+vtrimn tailn trimn 0
+xtrim trimp trimn c6 c5 c4 c3 c2 c1 c0 vbnm vdddac 0 trim_dac
 
-* code from -63 to 63 (sign and magnitude) through 1 kohm: the sign at 0 or VCC as its level
-* shifter gives it, the magnitude bits at 0 or VDDD (0.4 VCC) straight from the logic
+* code from -63 to 63 in two's complement through 1 kohm, each bit at 0 or VDDD (0.4 VCC)
+* straight from the logic
 vcode code 0 0
-bc6 c6_source 0 v = v(code) < -0.5 ? {vdd} : 0
-bc5 c5_source 0 v = {0.4*vdd} * (floor((abs(v(code)) + 0.5) / 32) - 2 * floor((abs(v(code)) + 0.5) / 64))
-bc4 c4_source 0 v = {0.4*vdd} * (floor((abs(v(code)) + 0.5) / 16) - 2 * floor((abs(v(code)) + 0.5) / 32))
-bc3 c3_source 0 v = {0.4*vdd} * (floor((abs(v(code)) + 0.5) / 8) - 2 * floor((abs(v(code)) + 0.5) / 16))
-bc2 c2_source 0 v = {0.4*vdd} * (floor((abs(v(code)) + 0.5) / 4) - 2 * floor((abs(v(code)) + 0.5) / 8))
-bc1 c1_source 0 v = {0.4*vdd} * (floor((abs(v(code)) + 0.5) / 2) - 2 * floor((abs(v(code)) + 0.5) / 4))
-bc0 c0_source 0 v = {0.4*vdd} * (floor(abs(v(code)) + 0.5) - 2 * floor((abs(v(code)) + 0.5) / 2))
+bword word 0 v = v(code) + (v(code) < -0.5 ? 128 : 0)
+bc6 c6_source 0 v = {0.4*vdd} * (floor((v(word) + 0.5) / 64) - 2 * floor((v(word) + 0.5) / 128))
+bc5 c5_source 0 v = {0.4*vdd} * (floor((v(word) + 0.5) / 32) - 2 * floor((v(word) + 0.5) / 64))
+bc4 c4_source 0 v = {0.4*vdd} * (floor((v(word) + 0.5) / 16) - 2 * floor((v(word) + 0.5) / 32))
+bc3 c3_source 0 v = {0.4*vdd} * (floor((v(word) + 0.5) / 8) - 2 * floor((v(word) + 0.5) / 16))
+bc2 c2_source 0 v = {0.4*vdd} * (floor((v(word) + 0.5) / 4) - 2 * floor((v(word) + 0.5) / 8))
+bc1 c1_source 0 v = {0.4*vdd} * (floor((v(word) + 0.5) / 2) - 2 * floor((v(word) + 0.5) / 4))
+bc0 c0_source 0 v = {0.4*vdd} * (floor(v(word) + 0.5) - 2 * floor((v(word) + 0.5) / 2))
 rc6 c6_source c6 1k
 rc5 c5_source c5 1k
 rc4 c4_source c4 1k
@@ -69,17 +72,18 @@ rc0 c0_source c0 1k
 
 * two more DACs on the same code, for capacitance: each trim pin held at a tail level, one of
 * them carrying the probe
-vccprobe vccprobe 0 {vdd}
+vdddprobe vdddprobe 0 {0.4*vdd}
 vprobep probep 0 {probe_level} ac 1
 vholdn holdn 0 {probe_level}
-xprobep probep holdn c6 c5 c4 c3 c2 c1 c0 vbnm vccprobe 0 trim_dac
+xprobep probep holdn c6 c5 c4 c3 c2 c1 c0 vbnm vdddprobe 0 trim_dac
 vholdp holdp 0 {probe_level}
 vproben proben 0 {probe_level} ac 1
-xproben holdp proben c6 c5 c4 c3 c2 c1 c0 vbnm vccprobe 0 trim_dac
+xproben holdp proben c6 c5 c4 c3 c2 c1 c0 vbnm vdddprobe 0 trim_dac
 
 .save all @n.xtrim.xunit0.nsg13_hv_nmos[vdss] @n.xtrim.xunit1.nsg13_hv_nmos[vdss]
 + @n.xtrim.xunit2.nsg13_hv_nmos[vdss] @n.xtrim.xunit3.nsg13_hv_nmos[vdss]
 + @n.xtrim.xunit4.nsg13_hv_nmos[vdss] @n.xtrim.xunit5.nsg13_hv_nmos[vdss]
++ @n.xtrim.xunit6.nsg13_hv_nmos[vdss] @n.xtrim.xfixed.nsg13_hv_nmos[vdss]
 
 .control
 * every code at zero input

@@ -41,7 +41,11 @@ xmstring VQB VBND GND GND sg13_hv_nmos w=19.2u l=1u ng=2 m=4 ad=3.6p as=6.5p pd=
 * reference current.
 xinv ENH enb VCC GND bias_inverter
 xmpin IREF enb refi VCC sg13_hv_pmos w=40u l=0.5u ng=2 ad=6.8p as=13.6p pd=40.7u ps=81.4u ; about 0.3 kohm, keeps the pin within 40 mV of its level without the switch
-xmsupply VCCBB enb VCC VCC sg13_hv_pmos w=400u l=0.5u ng=20 ad=68p as=76p pd=434u ps=456u ; 2.1 mA of level shift, about 40 mV drop at ss_cold
+* Turn the level-shift supply on and off slowly. The mixers decouple VQB to VCCBB through 2 pF, and
+* a 2 ns edge of 1.5 V lifted VQB 0.6 V above VCC at ff_hot on every enable, and pulled it 0.17 V
+* under its level at every disable. With 200 kohm VQB still rose 83 mV above VCC at ff_hot.
+xrsupply enb supply_gate GND rhigh w=0.5u l=136u ; 400 kohm into about 0.5 pF of gate
+xmsupply VCCBB supply_gate VCC VCC sg13_hv_pmos w=400u l=0.5u ng=20 ad=68p as=76p pd=434u ps=456u ; 2.1 mA of level shift, about 40 mV drop at ss_cold
 
 * Release delay
 * Hold the follower gates and both lines for about 35 ns after the pin switch closes, so that the

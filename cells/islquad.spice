@@ -3,12 +3,10 @@
 .subckt islquad VCC GND LO BBIP BBIN BBQP BBQN IFP IFN IREF VDDD EN
 + TI6 TI5 TI4 TI3 TI2 TI1 TI0 TQ6 TQ5 TQ4 TQ3 TQ2 TQ1 TQ0
 
-* mode inputs from the logic supply
-* EN and the two sign bits cross to VCC. The trim magnitudes drive the DACs' core switches at VDDD.
+* enable from the logic supply
+* EN crosses to VCC. The trim codes drive the DACs' core switches at VDDD.
 xdetect VDDD clr VCC GND vddd_detect
 xsen EN enh clr VDDD VCC GND level_shift
-xsi6 TI6 ci6 clr VDDD VCC GND level_shift
-xsq6 TQ6 cq6 clr VDDD VCC GND level_shift
 
 * bias and LO path
 xbias IREF vbnd vbnm vqb vblo vccbb VCC GND enh bias
@@ -21,8 +19,8 @@ xmi BBIP BBIN loip loin IFP IFN vqb vbnm vccbb GND tip tin mixer
 xmq BBQP BBQN loqp loqn IFP IFN vqb vbnm vccbb GND tqp tqn mixer
 
 * carrier-leakage trim
-xti tip tin ci6 TI5 TI4 TI3 TI2 TI1 TI0 vbnm VCC GND trim_dac
-xtq tqp tqn cq6 TQ5 TQ4 TQ3 TQ2 TQ1 TQ0 vbnm VCC GND trim_dac
+xti tip tin TI6 TI5 TI4 TI3 TI2 TI1 TI0 vbnm VDDD GND trim_dac
+xtq tqp tqn TQ6 TQ5 TQ4 TQ3 TQ2 TQ1 TQ0 vbnm VDDD GND trim_dac
 
 * summing loads
 xrlp VCC IFP GND rsil w=2u l=70u ; 250 ohm, 1 mA of the four mixer tails sets VCC - 0.25 V

@@ -21,6 +21,7 @@ OUTPUT = ("v(ifp)", "v(ifn)")
 LO = "v(lo)"
 LO_I = ("v(xdut.loip)", "v(xdut.loin)")
 SUPPLY = "i(vcc)"
+SUPPLY_LEVEL = "v(vcc)"
 LOGIC_SUPPLY = "i(vddd)"
 MIRROR = "i(vimir)"
 PIN = "v(iref)"
@@ -111,10 +112,17 @@ def dip(time, value, start, stop, settled):
     return float(settled - np.min(value[span]))
 
 
+def rise(time, excess):
+    """Largest value of excess over the run, the amount by which a line stands above VCC."""
+    if len(time) < 2:
+        raise bench.MeasureError("no samples for the rise above VCC")
+    return float(np.max(excess))
+
+
 def measure(place):
     bench.check_operating_point(place)
     texts = bench.netlist_texts(place)
-    timing = bench.parameters(texts[-1], ["t_vddd_off", "t_vddd_on", "t_on", "stop"])
+    timing = bench.parameters(texts[-1], ["t_vddd_off", "t_vddd_on", "t_on", "t_off", "stop"])
     data = bench.vectors(place, "enable.raw")
     time = bench.vector(data, "time")
     if time[-1] < timing["stop"] * (1 - 1e-6):
@@ -136,7 +144,7 @@ def measure(place):
         raise bench.MeasureError(str(error)) from None
 
     # Enable: output, bias lines and divider, each settled from some time on
-    settled = (time[-1] - 1e-9 - SETTLED_PERIODS / signal.F_IF, time[-1] - 1e-9)
+    settled = (timing["t_off"] - 1e-9 - SETTLED_PERIODS / signal.F_IF, timing["t_off"] - 1e-9)
     delays = {}
     delays["output"], amplitude = amplitude_settle(time, output, timing["t_on"], settled)
     finals = {}
@@ -149,11 +157,14 @@ def measure(place):
     result["enable_ns"] = 1e9 * delays[worst]
     result |= {f"enable_{name}_ns": 1e9 * delay for name, delay in delays.items()}
     result["out_mv"] = 1000 * amplitude
+    # VBLO and VQB through both edges: below their enabled levels, and above VCC
     result["bias_dip_mv"] = 1000 * max(dip(time, bench.vector(data, LINES[name]), timing["t_on"], time[-1], finals[name])
                                        for name in STRING)
+    level = bench.vector(data, SUPPLY_LEVEL)
+    result["bias_rise_mv"] = 1000 * max(rise(time, bench.vector(data, LINES[name]) - level) for name in STRING)
     try:
         result["idd_ma"] = -1000 * signal.mean_over(time, supply, *settled)
-        span = time >= timing["t_on"]
+        span = (time >= timing["t_on"]) & (time <= timing["t_off"])
         result["iref_min_v"] = float(np.min(bench.vector(data, PIN)[span]))
     except signal.SignalError as error:
         raise bench.MeasureError(str(error)) from None

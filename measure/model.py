@@ -38,6 +38,9 @@ WINDOWS = ((0.0, 0.0), (1.0, 0.0), (-1.0, 0.0), (0.0, 1.0), (0.0, -1.0),
 TRIM_CODE = 32
 TRIM_PATHS = ("i", "q")
 TRIM_PINS = {"i": "ti5", "q": "tq5"}
+# From an operating point the zero-input carrier holds within 0.1% from 8 ns on, over two IF periods
+TRIM_START = 10e-9
+TRIM_PERIODS = 2
 # Step limit of the transistor run, as the phasor bench's
 STEP_LIMIT = "8p"
 
@@ -77,7 +80,7 @@ def window_starts(timing, count=len(WINDOWS)):
 
 def transistor_deck(header, cells, timing, vdd, saves):
     stop = window_starts(timing)[-1] + 4 / signal.F_IF + 1e-9
-    trim_stop = window_starts(timing, 1)[0] + 4 / signal.F_IF + 0.5e-9
+    trim_stop = TRIM_START + TRIM_PERIODS / signal.F_IF + 0.5e-9
     pins = {}
     for name, path, sign in (("bip", 0, 1), ("bin", 0, -1), ("bqp", 1, 1), ("bqn", 1, -1)):
         pins[name] = pin_waveform([window[path] for window in WINDOWS], sign, timing)
@@ -416,7 +419,7 @@ def measure(place, header, cells):
         trimmed = bench.vectors(place, f"trim_{path}.raw")
         difference = bench.vector(trimmed, OUTPUT[0]) - bench.vector(trimmed, OUTPUT[1])
         try:
-            coded[path] = signal.phasor(bench.vector(trimmed, "time"), difference, starts[0], 4)
+            coded[path] = signal.phasor(bench.vector(trimmed, "time"), difference, TRIM_START, TRIM_PERIODS)
         except signal.SignalError as error:
             raise bench.MeasureError(str(error)) from None
     p_i = (phasors[(1.0, 0.0)] - phasors[(-1.0, 0.0)]) / 2

@@ -5,7 +5,9 @@ from collections import namedtuple
 
 from .bench import MeasureError
 
+# Two's complement codes of seven bits
 FULL_SCALE = 63
+LOWEST = -64
 BITS = 6
 
 # Refuse responses less than about 6 degrees from parallel: there a small error in the measured
@@ -56,21 +58,21 @@ def nearest(value):
 def solve(zero, plus_i, plus_q, step):
     """Codes for which P(0,0) + cI r_I + cQ r_Q = 0 in both its real and imaginary parts.
 
-    Codes beyond full scale are kept as solved and flagged, never clipped."""
+    Codes beyond the range are kept as solved and flagged, never clipped."""
     zero, response_i, response_q = responses(zero, plus_i, plus_q, step)
     determinant = response_i.real * response_q.imag - response_q.real * response_i.imag
     exact_i = (-zero.real * response_q.imag + zero.imag * response_q.real) / determinant
     exact_q = (-zero.imag * response_i.real + zero.real * response_i.imag) / determinant
     code_i, code_q = nearest(exact_i), nearest(exact_q)
-    in_range = abs(code_i) <= FULL_SCALE and abs(code_q) <= FULL_SCALE
+    in_range = all(LOWEST <= code <= FULL_SCALE for code in (code_i, code_q))
     return Solution(exact_i, exact_q, code_i, code_q, in_range)
 
 
 def pins(code):
-    """Levels of C6 (sign) and C5 to C0 for a code: C6 high for a negative code, the magnitude in binary."""
+    """Levels of C6 to C0 for a code in two's complement: C6 high for a negative code."""
     if isinstance(code, bool) or not isinstance(code, int):
         raise TrimError(f"the code {code!r} is not a whole number")
-    if abs(code) > FULL_SCALE:
-        raise TrimError(f"the code {code} lies beyond full scale ({FULL_SCALE})")
-    magnitude = abs(code)
-    return (int(code < 0),) + tuple((magnitude >> bit) & 1 for bit in reversed(range(BITS)))
+    if not LOWEST <= code <= FULL_SCALE:
+        raise TrimError(f"the code {code} lies beyond the range {LOWEST} to {FULL_SCALE}")
+    word = code & (2 ** (BITS + 1) - 1)
+    return tuple((word >> bit) & 1 for bit in reversed(range(BITS + 1)))

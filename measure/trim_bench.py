@@ -17,10 +17,10 @@ OFFSET_Q_V = -0.008
 DRIVE_V = 1.0
 COMMON_V = 1.5
 
-WINDOW_FIRST = 12e-9
-WINDOW_SETTLE = 8e-9
-WINDOW_STEP = WINDOW_SETTLE + 4 / signal.F_IF + 0.2e-9
-BASEBAND_EDGE = 1e-9
+# Every run starts from its own operating point, where the zero-input carrier holds within 0.1% from
+# 8 ns on and two IF periods read it as four do
+WINDOW_START = 10e-9
+WINDOW_PERIODS = 2
 PATHS = ("i", "q")
 # Step limit of every run, as the phasor bench's
 STEP_LIMIT = "8p"
@@ -37,22 +37,14 @@ def code_parameters(code_i, code_q):
     return found
 
 
-def pin_waveform(steps, sign):
-    """PWL of one baseband pin: (time, differential level) steps, each taken in BASEBAND_EDGE."""
-    level = lambda value: COMMON_V + sign * value / 2
-    points = [(0.0, level(steps[0][1]))]
-    for (_, before), (start, after) in zip(steps[:-1], steps[1:]):
-        points += [(start, level(before)), (start + BASEBAND_EDGE, level(after))]
-    return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in points) + ")"
-
-
-def circuit(vdd, codes, drive_i, saves):
-    """Supplies, LO, baseband with the bench's offsets, code pins held by .param, the top and its load."""
+def circuit(vdd, codes, saves):
+    """Supplies, LO, baseband at the bench's offsets plus .param drive on I, code pins by .param, the top and its load."""
     logic = 0.4 * vdd
-    pins = {"bip": pin_waveform(drive_i, 1), "bin": pin_waveform(drive_i, -1),
-            "bqp": pin_waveform([(0.0, OFFSET_Q_V)], 1), "bqn": pin_waveform([(0.0, OFFSET_Q_V)], -1)}
+    pins = {"bip": f"{{{COMMON_V}+({OFFSET_I_V}+drive)/2}}", "bin": f"{{{COMMON_V}-({OFFSET_I_V}+drive)/2}}",
+            "bqp": f"{COMMON_V + OFFSET_Q_V / 2:.6g}", "bqn": f"{COMMON_V - OFFSET_Q_V / 2:.6g}"}
     names = list(codes)
     return [
+        ".param drive=0",
         *(f".param {name}={level}" for name, level in codes.items()),
         f"vcc vcc 0 {vdd:.6g}",
         f"vccl vccl 0 {vdd:.6g}",
@@ -74,37 +66,45 @@ def circuit(vdd, codes, drive_i, saves):
     ]
 
 
-def search_deck(header, cells, vdd, saves):
-    """Three runs in one session, each from its own operating point at one code pair.
+def runs(settings):
+    """Control lines of short runs in one session, each from its own operating point: (name, drive, code_i, code_q).
 
     A code change inside a run pulls VBNM down by up to 31 mV through the DAC sources' feet, which takes
-    about 45 ns to settle, so each code pair starts from its own operating point instead. alterparam and
+    about 45 ns to settle, so every setting starts from its own operating point instead. alterparam and
     reset keep the sample's mismatch.
     """
-    stop = WINDOW_FIRST + WINDOW_SETTLE + 4 / signal.F_IF + 0.5e-9
-    lines = circuit(vdd, code_parameters(0, 0), [(0.0, OFFSET_I_V)], saves)
-    control = [f"tran 2p {stop:.6g} 0 {STEP_LIMIT}", "write search_zero.raw"]
-    for path in PATHS:
-        control += [*(f"alterparam {name}={level}" for name, level in code_parameters(*((PROBE_CODE, 0) if path == "i" else (0, PROBE_CODE))).items()),
-                    "reset", f"tran 2p {stop:.6g} 0 {STEP_LIMIT}", f"write search_{path}.raw"]
-    return bench.deck("islquad trim search", header, [cells, os.path.abspath(TOP), os.path.abspath(KICK)], lines, control)
+    stop = WINDOW_START + WINDOW_PERIODS / signal.F_IF + 0.5e-9
+    control = []
+    for index, (name, drive, code_i, code_q) in enumerate(settings):
+        if index:
+            control += [f"alterparam drive={drive}",
+                        *(f"alterparam {pin}={level}" for pin, level in code_parameters(code_i, code_q).items()), "reset"]
+        control += [f"tran 2p {stop:.6g} 0 {STEP_LIMIT}", f"write {name}.raw"]
+    return control
 
 
-def check_deck(header, cells, vdd, saves, code_i, code_q):
-    """One run at the rounded codes: zero input, then 1.0 V differential on I."""
-    stop = WINDOW_FIRST + WINDOW_STEP + WINDOW_SETTLE + 4 / signal.F_IF + 0.5e-9
-    drive = [(0.0, OFFSET_I_V), (WINDOW_FIRST + WINDOW_STEP, DRIVE_V + OFFSET_I_V)]
-    lines = circuit(vdd, code_parameters(code_i, code_q), drive, saves)
-    return bench.deck("islquad trim check", header, [cells, os.path.abspath(TOP), os.path.abspath(KICK)], lines,
-                      [f"tran 2p {stop:.6g} 0 {STEP_LIMIT}", "write check.raw"])
+def session(header, cells, vdd, saves, title, settings):
+    """A deck whose circuit starts at the first setting, then runs every setting."""
+    _, drive, code_i, code_q = settings[0]
+    lines = circuit(vdd, code_parameters(code_i, code_q), saves)
+    lines[0] = f".param drive={drive}"
+    return bench.deck(title, header, [cells, os.path.abspath(TOP), os.path.abspath(KICK)], lines, runs(settings))
 
 
-def window_phasors(place, name, starts):
+SEARCH = [("search_zero", 0.0, 0, 0), ("search_i", 0.0, PROBE_CODE, 0), ("search_q", 0.0, 0, PROBE_CODE)]
+
+
+def check_settings(code_i, code_q):
+    """The rounded codes at zero input, then with 1.0 V differential on I."""
+    return [("check_zero", 0.0, code_i, code_q), ("check_driven", DRIVE_V, code_i, code_q)]
+
+
+def window_phasor(place, name):
     data = bench.vectors(place, name)
     time = bench.vector(data, "time")
     output = bench.vector(data, OUTPUT[0]) - bench.vector(data, OUTPUT[1])
     try:
-        return [signal.phasor(time, output, start, 4) for start in starts], data
+        return signal.phasor(time, output, WINDOW_START, WINDOW_PERIODS), data
     except signal.SignalError as error:
         raise bench.MeasureError(str(error)) from None
 
@@ -148,29 +148,29 @@ def measure(place, header, cells):
 
     # Measure the zero-input carrier at three code pairs
     print(f"# trim: search at codes (0, 0), ({PROBE_CODE}, 0) and (0, {PROBE_CODE})", flush=True)
-    probe = search_deck(header, cells, vdd, [])
+    probe = session(header, cells, vdd, [], "islquad trim search", SEARCH)
     saves = netlist.save_lines([cell_text, top_text, probe])
-    bench.simulate(place, "search", search_deck(header, cells, vdd, saves))
-    start = [WINDOW_FIRST + WINDOW_SETTLE]
-    searched = {}
+    bench.simulate(place, "search", session(header, cells, vdd, saves, "islquad trim search", SEARCH))
+    found = {}
     worst, where = -np.inf, None
-    for name in ("zero", *PATHS):
-        (searched[name],), data = window_phasors(place, f"search_{name}.raw", start)
-        found, place_found, count = bench.vce_max(data, [cell_text, top_text, probe])
-        if found > worst:
-            worst, where = found, place_found
+    for name, *_ in SEARCH:
+        found[name], data = window_phasor(place, f"{name}.raw")
+        vce, device, count = bench.vce_max(data, [cell_text, top_text, probe])
+        if vce > worst:
+            worst, where = vce, device
 
     # Check the rounded codes: zero input, then 1.0 V differential on I
-    solution = solve(searched["zero"], searched["i"], searched["q"])
+    solution = solve(found["search_zero"], found["search_i"], found["search_q"])
     print(f"# trim: check at codes ({solution.code_i}, {solution.code_q})", flush=True)
-    bench.simulate(place, "check", check_deck(header, cells, vdd, saves, solution.code_i, solution.code_q))
-    starts = [WINDOW_FIRST + WINDOW_SETTLE, WINDOW_FIRST + WINDOW_STEP + WINDOW_SETTLE]
-    (trimmed, driven), data = window_phasors(place, "check.raw", starts)
-    found, place_found, _ = bench.vce_max(data, [cell_text, top_text, probe])
-    if found > worst:
-        worst, where = found, place_found
+    settings = check_settings(solution.code_i, solution.code_q)
+    bench.simulate(place, "check", session(header, cells, vdd, saves, "islquad trim check", settings))
+    for name, *_ in settings:
+        found[name], data = window_phasor(place, f"{name}.raw")
+        vce, device, _ = bench.vce_max(data, [cell_text, top_text, probe])
+        if vce > worst:
+            worst, where = vce, device
 
-    result = figures(solution, searched["zero"], trimmed, driven)
+    result = figures(solution, found["search_zero"], found["check_zero"], found["check_driven"])
     result["vce_max_v"] = worst
     return result, [f"largest collector-emitter voltage at {where}, of {count} npn13G2"]
 

@@ -8,17 +8,17 @@ from . import bench
 
 FULL_SCALE = 63
 PROBED = (-63, -32, -16, -8, -4, -2, -1, 0, 1, 2, 4, 8, 16, 32, 63)
-UNITS = 6
+UNITS = 7
 GAIN_STEP_V = 0.03
 
 # Nodes of the bench
 OUTPUT = ("v(ifp)", "v(ifn)")
 SOURCE = ("v(bbp_source)", "v(bbn_source)")
-SUPPLY = "i(vcc)"
-DAC_SUPPLY = "i(vccdac)"
-SUM = "v(xtrim.sum)"
-FEET = tuple(f"v(xtrim.foot{bit})" for bit in range(UNITS))
-SATURATION = tuple(f"v(@n.xtrim.xunit{bit}.nsg13_hv_nmos[vdss])" for bit in range(UNITS))
+PINS = ("i(vtrimp)", "i(vtrimn)")
+DAC_SUPPLY = "i(vdddac)"
+# Drain, foot and Vdsat of every source: the seven bits on TRIMP and the fixed one on TRIMN
+SOURCES = tuple(("v(trimp)", f"v(xtrim.foot{bit})", f"v(@n.xtrim.xunit{bit}.nsg13_hv_nmos[vdss])") for bit in range(UNITS)) + (
+    ("v(trimn)", "v(xtrim.footr)", "v(@n.xtrim.xfixed.nsg13_hv_nmos[vdss])"),)
 
 
 def differential(data, pair):
@@ -57,9 +57,9 @@ def offsets(codes, output, slope):
 def linearity(offset):
     """Range, mean step and worst step error, each sign measured in the direction it must push.
 
-    C6 low (positive codes) draws from TRIMP, the source of the pair device on BBP, which acts as a
-    positive differential input; C6 high must push the other way. A sign that pushes the wrong way
-    gives a negative range."""
+    A positive code draws more from TRIMP, the source of the pair device on BBP, than the fixed source
+    draws from TRIMN, which acts as a positive differential input; a negative code must push the other
+    way. A sign that pushes the wrong way gives a negative range."""
     steps, means, reach = [], [], []
     for direction in (1, -1):
         pushed = np.array([direction * offset[direction * code] for code in range(FULL_SCALE + 1)])
@@ -87,25 +87,40 @@ def capacitance(data):
 
 
 def full_scale_current(data):
-    """DAC current at -63 and +63 from the rise of the VCC current over code 0, in amperes."""
+    """Current that the DAC draws through both trim pins at -63 and +63, in amperes."""
     codes = codes_of(data)
-    supply = -bench.vector(data, SUPPLY)
+    drawn = bench.vector(data, PINS[0]) + bench.vector(data, PINS[1])
     try:
-        zero = supply[list(codes).index(0)]
-        return {code: supply[list(codes).index(code)] - zero for code in (-FULL_SCALE, FULL_SCALE)}
+        return {code: drawn[list(codes).index(code)] for code in (-FULL_SCALE, FULL_SCALE)}
     except ValueError:
-        raise bench.MeasureError("a sweep lacks code 0 or a full-scale code") from None
+        raise bench.MeasureError("a sweep lacks a full-scale code") from None
+
+
+def conducts(source, code):
+    """Whether a source draws current at a code: bit 6's through an inverter, the fixed one always."""
+    word = code & (2 ** UNITS - 1)
+    if source == UNITS:
+        return True
+    if source == UNITS - 1:
+        return not (word >> source) & 1
+    return bool((word >> source) & 1)
 
 
 def headroom(data):
-    """Least Vds and least Vds - Vdsat of the DAC's sources at the full-scale codes."""
+    """Least Vds and least Vds - Vdsat of the DAC's conducting sources at the full-scale codes.
+
+    A stopped source's foot floats up toward its gate, so its Vds says nothing of the DAC's headroom."""
     codes = codes_of(data)
-    full = np.abs(codes) == FULL_SCALE
-    if not np.any(full):
+    full = np.nonzero(np.abs(codes) == FULL_SCALE)[0]
+    if not len(full):
         raise bench.MeasureError("a headroom sweep has no full-scale code")
-    drain = bench.vector(data, SUM)[full]
-    vds = [drain - bench.vector(data, foot)[full] for foot in FEET]
-    margin = [value - bench.vector(data, name)[full] for value, name in zip(vds, SATURATION)]
+    vds, margin = [], []
+    for index in full:
+        for source, (drain, foot, saturation) in enumerate(SOURCES):
+            if conducts(source, int(codes[index])):
+                value = bench.vector(data, drain)[index] - bench.vector(data, foot)[index]
+                vds.append(value)
+                margin.append(value - bench.vector(data, saturation)[index])
     return float(np.min(vds)), float(np.min(margin))
 
 

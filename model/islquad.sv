@@ -53,9 +53,9 @@ module islquad #(
         return u * (1.0 + square * (c3 + c5 * square));
     endfunction
 
-    // Trim code in steps: sign bit 6, magnitude bits 5 to 0
+    // Trim code in steps, two's complement
     function automatic real code(input logic [6:0] bits);
-        return bits[6] ? -real'(bits[5:0]) : real'(bits[5:0]);
+        return real'($signed(bits));
     endfunction
 
     // Output phasor P = A_I y_I + A_Q y_Q + R, put on the carrier as Re{P exp(j theta)}

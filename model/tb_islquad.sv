@@ -33,7 +33,7 @@ module tb_islquad;
     localparam real LEAKY_OFFSET_I = 0.010, LEAKY_OFFSET_Q = -0.005;
     localparam real LEAKY_RE = 0.001, LEAKY_IM = -0.003;
     localparam real STEP_I = 0.5e-3, STEP_Q = 0.4e-3;
-    localparam logic [6:0] CODE_I = {1'b1, 6'd20}, CODE_Q = {1'b0, 6'd12};
+    localparam logic [6:0] CODE_I = -7'sd20, CODE_Q = 7'sd12;
 
     logic lo = 1'b0;
     logic reset_n;

@@ -9,11 +9,12 @@ from measure import bench, enable, raw
 
 F_LO = 1.52e9
 F_IF = F_LO / 4
-T_VDDD_OFF, T_VDDD_ON, T_ON, STOP = 10e-9, 25e-9, 40e-9, 240e-9
+T_VDDD_OFF, T_VDDD_ON, T_ON, T_OFF, STOP = 10e-9, 25e-9, 40e-9, 240e-9, 300e-9
 DECK = f"""* enable
 .param t_vddd_off={T_VDDD_OFF * 1e9:g}n
 .param t_vddd_on={T_VDDD_ON * 1e9:g}n
 .param t_on={T_ON * 1e9:g}n
+.param t_off={T_OFF * 1e9:g}n
 .param stop={STOP * 1e9:g}n
 xqfp vcc loip lo 0 npn13G2 Nx=1
 .end
@@ -28,18 +29,21 @@ def rise(time, start, tau, final, initial=0.0):
 
 
 def run_folder(path, output_tau=20e-9, line_taus=None, divider_delay=20e-9, dips=None, standby=(3e-6, 3e-6, 3e-6),
-               mirror_on=100e-6, deck=DECK, drop=None, stop=STOP):
+               mirror_on=100e-6, deck=DECK, drop=None, stop=STOP, rises=None, disable_dips=None):
     """A run folder of the enable bench with known settling, dips and standby currents."""
     line_taus = line_taus or {}
     dips = dips or {}
+    rises = rises or {}
+    disable_dips = disable_dips or {}
     time = np.arange(0, stop + 2.5e-12, 5e-12)
-    on = time >= T_ON
+    on = (time >= T_ON) & (time < T_OFF)
     amplitude = np.where(on, 0.136 * (1 - np.exp(-np.clip(time - T_ON, 0, None) / output_tau)), 0.0)
     output = amplitude * np.cos(2 * np.pi * F_IF * time + 0.4)
     count = time >= T_ON + divider_delay
     divided = 0.3 * np.tanh(20 * np.sin(2 * np.pi * F_IF * (time - T_ON - divider_delay)))
     lo_i = np.where(count, divided, 0.3 * np.tanh(20 * np.sin(2 * np.pi * F_LO / 2 * time)))
-    supply = np.select([time < T_VDDD_OFF, time < T_VDDD_ON, time < T_ON], [-standby[0], -standby[1], -standby[2]], -17e-3)
+    supply = np.select([time < T_VDDD_OFF, time < T_VDDD_ON, time < T_ON, time < T_OFF],
+                       [-standby[0], -standby[1], -standby[2], -17e-3], -1e-3)
     supply = supply + 50e-6 * np.sin(2 * np.pi * F_LO * time)
     vectors = {"time": time, "v(ifp)": 2.75 + output / 2, "v(ifn)": 2.75 - output / 2,
                "v(lo)": 0.316 * np.sin(2 * np.pi * F_LO * time), "v(xdut.loip)": 2.0 + lo_i / 2,
@@ -50,6 +54,10 @@ def run_folder(path, output_tau=20e-9, line_taus=None, divider_delay=20e-9, dips
         line = rise(time, T_ON, line_taus.get(name, 5e-9), final, start)
         if name in dips:
             line = line - dips[name] * np.exp(-((time - T_ON - 80e-9) / 5e-9) ** 2)
+        if name in rises:
+            line = line + rises[name] * np.exp(-((time - T_ON + 3e-9) / 1e-9) ** 2)
+        if name in disable_dips:
+            line = line - disable_dips[name] * np.exp(-((time - T_OFF - 5e-9) / 2e-9) ** 2)
         vectors[enable.LINES[name]] = line
     if drop:
         del vectors[drop]
@@ -117,6 +125,25 @@ def test_standby_counts_a_mirror_left_delivering(tmp_path):
     assert figures["standby_vddd_off_ua"] == pytest.approx(103.0, abs=0.05)
 
 
+@pytest.mark.parametrize("rises, wanted", [({"vqb": 0.5, "vblo": 0.2}, 500.0), ({"vqb": 0.2, "vblo": 0.5}, 500.0)])
+def test_rise_above_vcc_is_the_worse_line_in_either_order(tmp_path, rises, wanted):
+    print(f"VQB and VBLO kicked {rises} above VCC")
+    figures, _ = enable.measure(run_folder(tmp_path, rises=rises))
+    assert figures["bias_rise_mv"] == pytest.approx(wanted, abs=1.0)
+
+
+def test_lines_at_vcc_in_standby_read_no_rise(tmp_path):
+    print("VQB and VBLO sit at VCC in standby and fall to their levels: no rise")
+    figures, _ = enable.measure(run_folder(tmp_path))
+    assert figures["bias_rise_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_dip_at_the_disable_edge_counts(tmp_path):
+    print("VQB dips 40 mV under its enabled level as EN falls")
+    figures, _ = enable.measure(run_folder(tmp_path, disable_dips={"vqb": 0.04}))
+    assert figures["bias_dip_mv"] == pytest.approx(40.0, abs=0.5)
+
+
 @pytest.mark.parametrize("dips, wanted", [({"vqb": 0.03, "vblo": 0.01}, 30.0), ({"vqb": 0.01, "vblo": 0.03}, 30.0)])
 def test_bias_dip_is_the_worse_line_in_either_order(tmp_path, dips, wanted):
     print(f"dips of {dips} below the settled lines")
@@ -154,8 +181,8 @@ def test_missing_vector_fails(tmp_path):
 
 
 def test_missing_parameter_fails(tmp_path):
-    with pytest.raises(bench.MeasureError, match="t_vddd_on"):
-        enable.measure(run_folder(tmp_path, deck=DECK.replace(".param t_vddd_on", "* t_vddd_on")))
+    with pytest.raises(bench.MeasureError, match="t_off"):
+        enable.measure(run_folder(tmp_path, deck=DECK.replace(".param t_off", "* t_off")))
 
 
 def test_run_cut_short_fails(tmp_path):

@@ -51,7 +51,7 @@ def test_halves_round_away_from_zero():
     assert trim.nearest(-0.4) == 0
 
 
-@pytest.mark.parametrize("code_i, code_q, kept", [(70.4, 3.0, (70, 3)), (3.0, -63.6, (3, -64)), (-100.0, 80.0, (-100, 80))])
+@pytest.mark.parametrize("code_i, code_q, kept", [(70.4, 3.0, (70, 3)), (3.0, -64.6, (3, -65)), (-100.0, 80.0, (-100, 80))])
 def test_code_beyond_range_is_reported_not_clipped(code_i, code_q, kept):
     print(f"checking that ({code_i}, {code_q}) is flagged out of range and kept as solved")
     found = trim.solve(*carriers(code_i, code_q), STEP)
@@ -60,9 +60,9 @@ def test_code_beyond_range_is_reported_not_clipped(code_i, code_q, kept):
 
 
 def test_full_scale_is_in_range():
-    print("checking that -63.4 and 63.4 round into range")
-    found = trim.solve(*carriers(-63.4, 63.4), STEP)
-    assert found.in_range and (found.code_i, found.code_q) == (-63, 63)
+    print("checking that -64.4 and 63.4 round into range")
+    found = trim.solve(*carriers(-64.4, 63.4), STEP)
+    assert found.in_range and (found.code_i, found.code_q) == (-64, 63)
 
 
 @pytest.mark.parametrize("response_q", [1.7 * RESPONSE_I, -0.4 * RESPONSE_I, RESPONSE_I * cmath.exp(0.05j)])
@@ -111,14 +111,15 @@ def test_errors_are_measurement_errors():
 
 
 @pytest.mark.parametrize("code, levels", [(0, (0, 0, 0, 0, 0, 0, 0)), (5, (0, 0, 0, 0, 1, 0, 1)),
-                                          (-5, (1, 0, 0, 0, 1, 0, 1)), (32, (0, 1, 0, 0, 0, 0, 0)),
-                                          (-63, (1, 1, 1, 1, 1, 1, 1)), (46, (0, 1, 0, 1, 1, 1, 0))])
+                                          (-5, (1, 1, 1, 1, 0, 1, 1)), (32, (0, 1, 0, 0, 0, 0, 0)),
+                                          (-63, (1, 0, 0, 0, 0, 0, 1)), (-64, (1, 0, 0, 0, 0, 0, 0)),
+                                          (-1, (1, 1, 1, 1, 1, 1, 1)), (46, (0, 1, 0, 1, 1, 1, 0))])
 def test_pins(code, levels):
     print(f"checking the pin levels of code {code}")
     assert trim.pins(code) == levels
 
 
-@pytest.mark.parametrize("code", [64, -64, 3.0, None])
+@pytest.mark.parametrize("code", [64, -65, 3.0, None])
 def test_pins_refuse_codes_beyond_range(code):
     print(f"checking that code {code!r} has no pin levels")
     with pytest.raises(trim.TrimError):

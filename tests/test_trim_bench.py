@@ -60,26 +60,28 @@ def test_zero_carrier_fails():
 
 
 def test_code_pins_sign_and_magnitude():
-    print("code -37 sets the sign and 100101, code 5 sets 000101")
+    print("code -37 is 1011011 in two's complement, code 5 is 0000101")
     found = trim_bench.code_parameters(-37, 5)
-    assert [found[f"ti{bit}"] for bit in range(6, -1, -1)] == [1, 1, 0, 0, 1, 0, 1]
+    assert [found[f"ti{bit}"] for bit in range(6, -1, -1)] == [1, 0, 1, 1, 0, 1, 1]
     assert [found[f"tq{bit}"] for bit in range(6, -1, -1)] == [0, 0, 0, 0, 1, 0, 1]
     assert list(found)[:7] == [f"ti{bit}" for bit in range(6, -1, -1)]
 
 
-def test_search_deck_runs_each_code_pair_from_its_own_operating_point():
-    text = trim_bench.search_deck("header.spice", "cells.spice", 3.0, [])
+def test_search_runs_each_code_pair_from_its_own_operating_point():
+    text = trim_bench.session("header.spice", "cells.spice", 3.0, [], "search", trim_bench.SEARCH)
     control = text.split(".control")[1]
     assert control.count("reset") == 2 and control.count("tran ") == 3
     assert control.index("alterparam ti5=1") < control.index("write search_i.raw")
     assert control.index("alterparam tq5=1") > control.index("write search_i.raw")
+    assert control.index("alterparam ti5=0") > control.index("write search_i.raw")
     assert "{ti5*1.2}" in text and "xdut vcc 0 lo bbip bbin bbqp bbqn ifp ifn iref vddd en ti6" in text
 
 
-def test_check_deck_steps_to_one_volt_on_i_with_the_offsets():
-    text = trim_bench.check_deck("header.spice", "cells.spice", 3.0, [], -20, 20)
-    line = next(line for line in text.split("\n") if line.startswith("vbip "))
-    points = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
-    levels = points[1::2]
-    assert levels[0] == pytest.approx(1.5 + 0.004) and levels[-1] == pytest.approx(1.5 + 0.504)
-    assert ".param ti6=1" in text and ".param tq6=0" in text
+def test_check_runs_zero_then_one_volt_on_i_with_the_offsets():
+    text = trim_bench.session("header.spice", "cells.spice", 3.0, [], "check", trim_bench.check_settings(-20, 20))
+    control = text.split(".control")[1]
+    assert ".param drive=0.0" in text and ".param ti6=1" in text and ".param ti5=1" in text and ".param ti4=0" in text
+    assert ".param tq6=0" in text and ".param tq4=1" in text
+    assert control.index("write check_zero.raw") < control.index("alterparam drive=1.0") < control.index("write check_driven.raw")
+    assert "vbip bip_source 0 {1.5+(0.008+drive)/2}" in text and "vbin bin_source 0 {1.5-(0.008+drive)/2}" in text
+    assert "vbqp bqp_source 0 1.496" in text

@@ -29,10 +29,13 @@ def sweep(codes, offset, idle=IDLE_A, lsb=LSB_A, gain=GAIN, vds=0.6, vdss=0.12, 
     output = 0.02 + gain * offset
     vectors = {"v(code)": codes, "v(ifp)": 2.9 + output / 2, "v(ifn)": 2.9 - output / 2,
                "v(base)": np.full_like(codes, 2.75), "v(emitter)": np.full_like(codes, 1.9),
-               "i(vcc)": -(idle + current_scale * lsb * np.abs(codes)), "i(vccdac)": np.full_like(codes, -1e-12),
+               "i(vtrimp)": current_scale * lsb * (64 + codes), "i(vtrimn)": np.full_like(codes, current_scale * lsb * 64),
+               "i(vdddac)": np.full_like(codes, -1e-12), "v(vcc)": np.full_like(codes, 3.0),
                "v(bbp_source)": np.full_like(codes, 1.5), "v(bbn_source)": np.full_like(codes, 1.5),
-               "v(xtrim.sum)": np.full_like(codes, vds)}
-    for bit in range(6):
+               "v(trimp)": np.full_like(codes, vds), "v(trimn)": np.full_like(codes, vds),
+               "v(xtrim.footr)": np.full_like(codes, 0.3e-3),
+               "v(@n.xtrim.xfixed.nsg13_hv_nmos[vdss])": np.full_like(codes, vdss)}
+    for bit in range(7):
         vectors[f"v(xtrim.foot{bit})"] = np.full_like(codes, 0.3e-3)
         vectors[f"v(@n.xtrim.xunit{bit}.nsg13_hv_nmos[vdss])"] = np.full_like(codes, vdss)
     return vectors
@@ -131,7 +134,7 @@ def test_short_msb_step_error(tmp_path):
 def test_current_and_its_change_under_load(tmp_path):
     print("checking 63 LSB of 0.19 uA, 2% lower at 1.0 V differential on one side only")
     figures, _ = trim_dc.measure(run_folder(tmp_path, low={"current_scale": 0.98}))
-    assert figures["dac_current_ua"] == pytest.approx(63 * 0.19 + 1e-6, rel=1e-6)
+    assert figures["dac_current_ua"] == pytest.approx((64 + 63 + 64) * 0.19 + 1e-6, rel=1e-6)
     assert figures["dac_current_change_pct"] == pytest.approx(2.0, rel=1e-6)
     figures, _ = trim_dc.measure(run_folder(tmp_path, high={"current_scale": 0.97}))
     assert figures["dac_current_change_pct"] == pytest.approx(3.0, rel=1e-6)
@@ -191,7 +194,7 @@ def test_missing_raw_file_fails(tmp_path, capsys, name):
     assert "measurement failed" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("drop", [("trim_high.raw", "v(xtrim.foot3)"), ("trim_codes.raw", "i(vcc)"),
+@pytest.mark.parametrize("drop", [("trim_high.raw", "v(xtrim.foot3)"), ("trim_codes.raw", "i(vtrimp)"),
                                   ("trim_probe.raw", "capacitance_n"), ("trim_low.raw", "v(@n.xtrim.xunit5.nsg13_hv_nmos[vdss])")])
 def test_missing_vector_fails(tmp_path, drop):
     print(f"checking that {drop[0]} without {drop[1]} fails")
@@ -225,3 +228,33 @@ def test_wrong_probe_codes_fail(tmp_path):
                                             "capacitance_n": np.full_like(probed, 232e-15)})
     with pytest.raises(bench.MeasureError):
         trim_dc.measure(tmp_path)
+
+
+def test_headroom_counts_the_fixed_source_on_trimn(tmp_path):
+    print("the fixed source's drain at 0.35 V sets the least Vds while TRIMP sits at 0.6 V")
+    folder = run_folder(tmp_path)
+    data = raw.read(folder / "trim_low.raw")
+    data["v(trimn)"] = np.full_like(data["v(trimn)"], 0.35)
+    raw.write(folder / "trim_low.raw", data)
+    figures, _ = trim_dc.measure(folder)
+    assert figures["dac_vds_min_v"] == pytest.approx(0.35 - 0.3e-3, abs=1e-9)
+    assert figures["dac_saturation_margin_v"] == pytest.approx(0.35 - 0.3e-3 - 0.12, abs=1e-9)
+
+
+def test_headroom_leaves_out_stopped_sources():
+    print("at code -63 only bits 0 and the fixed source conduct; a stopped bit's high foot is left out")
+    assert [trim_dc.conducts(source, -63) for source in range(8)] == [True, False, False, False, False, False, False, True]
+    assert [trim_dc.conducts(source, 63) for source in range(8)] == [True] * 8
+    assert [trim_dc.conducts(source, 0) for source in range(8)] == [False] * 6 + [True, True]
+
+
+def test_headroom_of_a_stopped_bit_is_not_counted(tmp_path):
+    print("bit 3's foot floats at 0.47 V at code -63, where it is off; the least Vds stays 0.6 V")
+    folder = run_folder(tmp_path)
+    for name in ("trim_high.raw", "trim_low.raw"):
+        data = raw.read(folder / name)
+        off = np.round(data["v(code)"]).astype(int) == -63
+        data["v(xtrim.foot3)"] = np.where(off, 0.47, data["v(xtrim.foot3)"])
+        raw.write(folder / name, data)
+    figures, _ = trim_dc.measure(folder)
+    assert figures["dac_vds_min_v"] == pytest.approx(0.6 - 0.3e-3, abs=1e-9)
