@@ -44,22 +44,17 @@ xls2 in2 out2 clr vddd vcc2 0 level_shift
 xls3 in3 out3 clr vddd vcc3 0 level_shift
 
 * loads, as in the top
-* The three shifters are the top's own: EN's, whose OUT1 drives the bias block's enable inverter over
-* 30 fF of wire, and the two trim signs', whose OUT2 and OUT3 each drive a DAC's two sign switch gates
-* and its sign inverter over 10 fF.
+* The top holds one shifter, EN's, whose output drives the bias block's enable inverter over 30 fF
+* of wire. Each of the three shifters here carries that load.
 xcw1 out1 0 cparasitic c=30f
-xcw2 out2 0 cparasitic c=10f
-xcw3 out3 0 cparasitic c=10f
-xenp enh out1 vccl vccl sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xenn enh out1 0 0 sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsw2a 0 out2 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xsw2b 0 out2 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xsi2p inv2 out2 vccl vccl sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsi2n inv2 out2 0 0 sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsw3a 0 out3 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xsw3b 0 out3 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xsi3p inv3 out3 vccl vccl sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsi3n inv3 out3 0 0 sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcw2 out2 0 cparasitic c=30f
+xcw3 out3 0 cparasitic c=30f
+xen1p enh1 out1 vccl vccl sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xen1n enh1 out1 0 0 sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xen2p enh2 out2 vccl vccl sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xen2n enh2 out2 0 0 sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xen3p enh3 out3 vccl vccl sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xen3n enh3 out3 0 0 sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .save v(vcc1) v(vddd) v(clr) v(in1) v(in2) v(in3) v(out1) v(out2) v(out3)
 .save i(vccd) i(vcc1) i(vcc2) i(vcc3) i(vvddd)
