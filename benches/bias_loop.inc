@@ -33,6 +33,10 @@ vmixtail mixtail 0 0.9
 xmixtail mixtail vbnm 0 0 sg13_hv_nmos w=600u l=2u ng=6 ad=114p as=144p pd=602u ps=803u
 vmixer mixer 0 0.9
 xmixer mixer vbnm 0 0 sg13_hv_nmos w=600u l=2u ng=6 m=23 ad=114p as=144p pd=602u ps=803u
+* Both trim DACs' sources on VBNM at code 0: 191 units of 4.8/10.4 um each, the 63-unit replicas at 1 um
+vtrim trim 0 0.9
+xtrim trim vbnm 0 0 sg13_hv_nmos w=1833.6u l=10.4u ng=382 ad=350p as=360p pd=1990u ps=2050u
+xreplica trim vbnm 0 0 sg13_hv_nmos w=604.8u l=1u ng=126 ad=115p as=131p pd=653u ps=765u
 
 * VQB load
 * The quad bases couple through 1 pF to the LO followers' outputs, which stand as AC ground here.

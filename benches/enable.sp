@@ -4,11 +4,11 @@
 * t_vddd_on with EN still low, EN rises at t_on and falls again at t_off. With VDDD absent at the
 * start, the kit's HBTs stall the operating point. Standby is taken before EN rises, because after
 * EN falls the mixers' inner nodes charge through the quads for a few hundred nanoseconds.
-.param t_vddd_off=10n
-.param t_vddd_on=25n
-.param t_on=40n
-.param t_off=280n
-.param stop=380n
+.param t_vddd_off=9n
+.param t_vddd_on=20n
+.param t_on=31n
+.param t_off=270n
+.param stop=350n
 .param logic_edge=0.2n
 .param pin_capacitance=2p
 
