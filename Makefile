@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG = signoff/islquad.toml
 CELLS = $(wildcard cells/*.spice)
-BENCHES = phasor divider ramp enable divider_alone tone lo_input_alone mixer_alone
+BENCHES = phasor divider ramp divider_alone tone lo_input_alone mixer_alone
 SAVES = $(BENCHES:%=build/benches/%.save.inc)
 CORNER ?= tt
 JOBS ?= 3

@@ -7,6 +7,10 @@
 * supply
 vcc vcc 0 {vdd}
 
+* EN high at the digital supply level (0.4 VCC, 1.2 V at 3 V) through a pad resistance
+ven en_source 0 {0.4*vdd}
+ren en_source en 1k
+
 * reference through an hv PMOS mirror from VCC, stepped by 5%
 iin ref_gate 0 pwl(0 100u {step_at} 100u {step_at+step_edge} {100u+step_size})
 xmirin ref_gate ref_gate vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.5u ps=62.1u

@@ -34,7 +34,10 @@ xdiv ckp ckn loip loin loqp loqn vbnd vcc 0 divider
 * LO loads: both mixers at zero baseband, on the summing loads, biased as in the top
 .include cells/bias.spice
 .include cells/mixer.spice
-xbias iref vbnd_bias vbnm vqb vblo vccbb vcc 0 vcc bias
+xbias iref vbnd_bias vbnm vqb vblo vccbb vcc 0 en bias
+* EN high at the digital supply level (0.4 VCC, 1.2 V at 3 V) through a pad resistance
+ven en_source 0 {0.4*vdd}
+ren en_source en 1k
 xcqb vcc vqb cap_cmim w=20u l=20u
 vbb bb_source 0 1.5
 rbip bb_source bbip 100

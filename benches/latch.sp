@@ -4,7 +4,10 @@
 vcc vcc 0 {vdd}
 vref vref 0 {vdd}
 iref vref iref 100u
-xbias iref vbnd vbnm vqb vblo vccbb vcc 0 vcc bias
+xbias iref vbnd vbnm vqb vblo vccbb vcc 0 en bias
+* EN high at the digital supply level (0.4 VCC, 1.2 V at 3 V) through a pad resistance
+ven en_source 0 {0.4*vdd}
+ren en_source en 1k
 
 * both pairs of the divider's latch at its output level, each on a real 0.8 mA tail
 .include cells/divider.spice

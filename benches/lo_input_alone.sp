@@ -11,7 +11,10 @@ iref vref iref 100u
 
 * bias, decoupled as in the top
 .include cells/bias.spice
-xbias iref vbnd vbnm vqb vblo vccbb vcc 0 vcc bias
+xbias iref vbnd vbnm vqb vblo vccbb vcc 0 en bias
+* EN high at the digital supply level (0.4 VCC, 1.2 V at 3 V) through a pad resistance
+ven en_source 0 {0.4*vdd}
+ren en_source en 1k
 xcqb vcc vqb cap_cmim w=20u l=20u
 xcblo vcc vblo cap_cmim w=20u l=20u
 

@@ -22,7 +22,10 @@ irefl vref irefl 100u
 
 * bias and its decoupling, as in the top
 .include cells/bias.spice
-xbias iref vbnd vbnm vqb vblo vccbb vcc 0 vcc bias
+xbias iref vbnd vbnm vqb vblo vccbb vcc 0 en bias
+* EN high at the digital supply level (0.4 VCC, 1.2 V at 3 V) through a pad resistance
+ven en_source 0 {0.4*vdd}
+ren en_source en 1k
 xcqb vcc vqb cap_cmim w=20u l=20u
 xclo vcc vblo cap_cmim w=20u l=20u
 
@@ -60,7 +63,8 @@ xload ifp ifn irefl vccl 0 ifvga_input
 .include build/benches/mixer_alone.save.inc
 .save v(ifp) v(ifn) v(xdut.qbp) v(xdut.qbn)
 
-.tran 2p {window_first+window_step+window_settle+4/f_lo+0.5n} 0 4p
+* Cap the step at 8 ps, as the phasor bench does.
+.tran 2p {window_first+window_step+window_settle+4/f_lo+0.5n} 0 8p
 
 .control
 run

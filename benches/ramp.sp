@@ -44,7 +44,8 @@ xload ifp ifn irefl vccl 0 ifvga_input
 .save v(iref) v(xdut.vbnd) v(xdut.vbnm) v(xdut.vqb) v(xdut.vblo)
 
 * Cap the step at 20 ps. At tt, 10 and 20 ps gave the same settling, swing, lags and collector to
-* emitter voltage (lags within 0.3 mV), and 20 ps runs a quarter faster.
+* emitter voltage (lags within 0.3 mV), and 20 ps runs a quarter faster. At 30 ps the ff_hot run
+* stopped on a time step too small, as 40 ps did at tt.
 .tran 2p {ramp_time+40n} 0 20p
 
 .control

@@ -3,13 +3,9 @@
 .subckt islquad VCC GND LO BBIP BBIN BBQP BBQN IFP IFN IREF VDDD EN
 + TI6 TI5 TI4 TI3 TI2 TI1 TI0 TQ6 TQ5 TQ4 TQ3 TQ2 TQ1 TQ0
 
-* enable from the logic supply
-* EN crosses to VCC. The trim codes drive the DACs' core switches at VDDD.
-xdetect VDDD clr VCC GND vddd_detect
-xsen EN enh clr VDDD VCC GND level_shift
-
 * bias and LO path
-xbias IREF vbnd vbnm vqb vblo vccbb VCC GND enh bias
+* EN and the trim codes come at VDDD level: the bias takes EN to VCC, and the DACs switch at VDDD.
+xbias IREF vbnd vbnm vqb vblo vccbb VCC GND EN bias
 xlo LO ckp ckn vblo vbnd VCC GND lo_input
 xdiv ckp ckn loip loin loqp loqn vbnd VCC GND divider
 
@@ -35,6 +31,6 @@ xcwp IFP GND cparasitic c=40f ; two mixer outputs and the VGA input
 xcwn IFN GND cparasitic c=40f ; as IFP
 
 * mode wiring
-xcwe enh GND cparasitic c=30f ; shifter to the bias, across the core
+xcwe EN GND cparasitic c=30f ; EN pin to the bias, across the core
 
 .ends islquad

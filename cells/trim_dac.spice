@@ -33,13 +33,13 @@ xinvp msb C6 VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 xinvn msb C6 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as xinvp
 
 * Fixed source on TRIMN
-* The 64-unit reference is always on. A copy of the other 63 units with its foot held open gives
-* TRIMN the drain capacitance of TRIMP; its gate sits on VBNM, because the drain overlap capacitance
-* follows the gate voltage.
-xfixed TRIMN VBNM footr GND sg13_hv_nmos w=307.2u l=10.4u ng=64 ad=58.37p as=59.81p pd=331.5u ps=341.8u ; as xunit6
-xonr footr VDDD GND GND sg13_lv_nmos w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=35.04u ps=39.34u ; as xbit6, on while VDDD is up
-xcopy TRIMN VBNM open GND sg13_hv_nmos w=302.4u l=1u ng=63 ad=57.5p as=65.3p pd=326.5u ps=382.5u ; drains of xunit0 to xunit5 in one, short to spare VBNM
-xopen open GND GND GND sg13_lv_nmos w=31.5u l=0.13u ng=15 ad=5.9p as=6.5p pd=34.2u ps=39.3u ; the six bit switches in one, always off
+* The 64-unit reference is always on, its source on ground. It misses the 0.3 mV that bit 6 drops
+* across its switch, which offsets code 0 by about half a step, a part of the offset that the trim
+* takes out. A copy of the other 63 units, off with its source on its gate, gives TRIMN the drain
+* capacitance of TRIMP; its gate sits on VBNM, because the drain overlap capacitance follows the gate
+* voltage.
+xfixed TRIMN VBNM GND GND sg13_hv_nmos w=307.2u l=10.4u ng=64 ad=58.37p as=59.81p pd=331.5u ps=341.8u ; as xunit6
+xcopy TRIMN VBNM VBNM GND sg13_hv_nmos w=302.4u l=1u ng=63 ad=57.5p as=65.3p pd=326.5u ps=382.5u ; drains of xunit0 to xunit5 in one, short to spare VBNM
 
 * Wiring
 xwirep TRIMP GND cparasitic c=55f ; to the mixer's source row and along the sources

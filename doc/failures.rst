@@ -357,3 +357,45 @@ gave 15 density and fill markers on the bare block, which belong to the chip's f
 runs the kit's deck without density rules. The kit's LVS in its flat mode turned standard-cell pin
 labels into net names and reported a mismatch; its deep mode matches, and fails on two flops with
 their D inputs exchanged.
+
+Model trim step read inside a transient
+---------------------------------------
+
+The model bench first measured its two trim codes as windows of its one transient, 8 ns after each
+code change. The VBNM kick of the change was still settling, and the fitted step read 0.408 mV at
+tt against 0.418 mV from the DC bench. Each code now runs from its own operating point in the same
+session, and the fitted step is 0.417 mV.
+
+VQB lifted above VCC at every enable
+------------------------------------
+
+The mixers decouple VQB to their VCC port, which now carries the level-shift supply that the
+enable switches. The switch turned on in 2 ns, and 1.5 V of edge through 2 pF lifted VQB 0.54 V above
+VCC at tt and 0.60 V at ff_hot, putting 3.9 V on the string's copy and 0.55 V of forward bias on the
+quads' base-collector junctions. The enable bench's dip figure looked only below the settled level
+and could not see it. The switch's gate now charges through 400 kohm of rhigh (200 kohm still left
+83 mV at ff_hot), and the bench prints the rise above VCC. The same fast edge at disable had
+dipped VQB 0.17 V, which the bench did not see either, because EN never fell in it.
+
+Stale fault patches stopped CI
+------------------------------
+
+Two planted patches kept context lines of the top and the DAC from before their last edits, so
+``tests/test_fault_patches.py`` failed and ``make test`` would have stopped CI before any sign-off.
+Both were regenerated; each edit of a cell that a fault patches is now followed by that test.
+
+DAC headroom read on stopped sources
+------------------------------------
+
+After the DAC became two's complement, ``trim_dc`` read its least Vds as 0.05 V at ss_cold, out of
+saturation. At code -63 most bits are off, and a stopped source's foot floats up toward its gate.
+The figure now counts only the sources that conduct at each code: 0.44 V at ss_cold.
+
+Sign-magnitude DAC kept the run time up
+---------------------------------------
+
+With only EN and the two sign bits on level shifters, the whole circuit's runs still cost about
+55% more than without the mode blocks, and the sign path (a shifter, four hv switches, a replica and
+an inverter a DAC) was most of it. The DACs became two's complement, with every switch at VDDD, and
+the sign shifters went: the 30 ns speed test of the phasor bench fell to 50 s against 36 s for the
+circuit without mode blocks, with three runs sharing the machine.

@@ -84,10 +84,24 @@ def vectors(place, name):
 
 def vector(data, name):
     if name == "v(0)":
-        return np.zeros_like(data["time"])
+        if not data:
+            raise MeasureError("the raw file holds no vector")
+        return np.zeros_like(next(iter(data.values())))
     if name not in data:
         raise MeasureError(f"the raw file has no vector {name}")
     return data[name]
+
+
+def node_levels(data):
+    """{node: last value} of every plain node voltage of a transient, for nodesets."""
+    levels = {}
+    for name, values in data.items():
+        match = re.fullmatch(r"v\(([\w.]+)\)", name)
+        if match and match[1] not in ("0", "gnd"):
+            levels[match[1]] = float(values[-1])
+    if not levels:
+        raise MeasureError("the transient wrote no node voltages")
+    return levels
 
 
 def vce_max(data, texts):

@@ -86,7 +86,7 @@ def measure(place, header, cells):
     # Close the loop: operating point, tail currents, reference step
     print("# bias_loop: closed loop, operating point and reference step", flush=True)
     bench.simulate(place, "closed", bench.deck("Bias loop closed", header, [cells, circuit],
-                                               [f"xbias {PIN} vbnd vbnm vqb vblo vccbb vcc 0 vcc bias"],
+                                               [f"xbias {PIN} vbnd vbnm vqb vblo vccbb vcc 0 en bias"],
                                                ["op", f"wrdata closed_op.txt {PROBE} v({PIN}) v(vbnd) v(vbnm) i(vlotail) i(vmixtail)",
                                                 f"tran 10p {STOP:g} 0 20p", "wrdata step.txt v(xbias.core)"]))
     closed = operating_point(os.path.join(place, "closed_op.txt"))
@@ -94,7 +94,7 @@ def measure(place, header, cells):
     # Break the loop at the follower's gate, driven at the closed loop's own level
     print("# bias_loop: loop broken at the follower's gate, ac sweep", flush=True)
     bench.simulate(place, "open", bench.deck("Bias loop broken at the follower gate", header, [cells, opened, circuit],
-                                             [f"xbias {PIN} vbnd vbnm vqb vblo vccbb vcc 0 vcc {FOLLOWER_GATE} bias_open",
+                                             [f"xbias {PIN} vbnd vbnm vqb vblo vccbb vcc 0 en {FOLLOWER_GATE} bias_open",
                                               f"vtest {FOLLOWER_GATE} 0 dc {closed[PROBE]:.10e} ac 1"],
                                              ["op", f"wrdata open_op.txt {PROBE}", f"ac {SWEEP}",
                                               f"let loop_gain = -{PROBE}/v({FOLLOWER_GATE})", "wrdata loop.txt loop_gain"]))

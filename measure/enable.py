@@ -1,10 +1,24 @@
 """Standby current and enable transition of the enable bench."""
 
+import os
 import sys
 
 import numpy as np
 
-from . import bench, signal
+from . import bench, model, netlist, signal
+
+CIRCUIT = "benches/enable.inc"
+TOP = "cells/islquad.spice"
+KICK = "build/benches/kick.inc"
+STEP_LIMIT = "20p"
+# The settling run: EN falls at 1 ns from an enabled operating point, with the LO source at 0 V, so
+# that every node of the standby circuit reaches its level and the main run's operating point can
+# start there
+SETTLE_STOP = "5u"
+SETTLE_STEP_LIMIT = "20n"
+SETTLE_LINES = {"ven": "ven en_source 0 pwl(0 0 1n 0 1.2n {0.4*vdd})",
+                "vddd": "vddd vddd 0 {0.4*vdd}",
+                "vlo": "vlo lo_source 0 0"}
 
 AMPLITUDE_DB = 0.5
 LINE_SHARE = 0.01
@@ -15,6 +29,8 @@ SETTLED_PERIODS = 4
 # Standby windows hold whole LO periods, so that the LO's own current through the input stage cancels
 STANDBY_SPAN = 12 / (4 * signal.F_IF)
 STANDBY_GAP = 0.5e-9
+# Disabled: the current from VCC under 100 uA, under 1% of the enabled current
+DISABLED_A = 100e-6
 
 # Nodes of the bench
 OUTPUT = ("v(ifp)", "v(ifn)")
@@ -104,6 +120,20 @@ def counting_settle(time, lo, output, start, stop):
     return found - start
 
 
+def disable_settle(time, supply, mirror, start, limit=DISABLED_A):
+    """Time after start from which the current of every LO period, as standby_current, stays at most limit."""
+    period = 1 / (LO_PER_PERIOD * signal.F_IF)
+    starts = np.arange(start, time[-1] - period * (1 - 1e-9), period)
+    if len(starts) < 2:
+        raise bench.MeasureError("fewer than two LO periods after the disable")
+    levels = np.array([standby_current(time, supply, mirror, first, first + period) for first in starts])
+    found = settled_from(starts, levels <= limit)
+    if found is None:
+        raise bench.MeasureError(f"the IP still draws {1e6 * levels[-1]:.0f} uA at the end of the run, "
+                                 f"over the disabled level of {1e6 * limit:g} uA")
+    return found - start
+
+
 def dip(time, value, start, stop, settled):
     """Largest amount by which value falls below settled between start and stop (negative if it never does)."""
     span = (time >= start) & (time <= stop)
@@ -137,6 +167,9 @@ def measure(place):
     windows = {name: (end - STANDBY_GAP - STANDBY_SPAN, end - STANDBY_GAP) for name, end in ends.items()}
     result = {name: 1e6 * standby_current(time, supply, mirror, *window) for name, window in windows.items()}
     result["standby_ua"] = max(result[name] for name in windows)
+
+    # Disable: the logic supply falls at t_off with EN high, and EN falls with its driver
+    result["disable_ns"] = 1e9 * disable_settle(time, supply, mirror, timing["t_off"])
     try:
         start, stop = windows["standby_en_low_ua"]
         result["standby_logic_ua"] = -1e6 * signal.mean_over(time, bench.vector(data, LOGIC_SUPPLY), start, stop)
@@ -174,5 +207,61 @@ def measure(place):
     return result, [f"slowest after the enable: {worst}", f"largest collector-emitter voltage at {where}, of {count} npn13G2"]
 
 
+def circuit_lines(text, replaced=None):
+    """The bench circuit's lines, each device named in replaced swapped for its line there."""
+    replaced = replaced or {}
+    lines, skipping = [], False
+    for line in text.split("\n"):
+        if line.startswith("+") and skipping:
+            continue
+        name = line.split()[0].lower() if line.strip() else ""
+        skipping = name in replaced
+        lines.append(replaced.get(name, line))
+    missing = set(replaced) - {line.split()[0].lower() for line in text.split("\n") if line.strip()}
+    if missing:
+        raise bench.MeasureError(f"the bench circuit has no {', '.join(sorted(missing))}")
+    return lines
+
+
+def nodesets(levels):
+    return [f".nodeset v({node})={value:.6e}" for node, value in sorted(levels.items())]
+
+
+def run(place, header, cells):
+    """Settle the standby circuit, then run the bench from an operating point started at its levels.
+
+    With every tail off, the standby operating point stalled in every stepping on an npn13G2 at zero
+    current at some corners, and no solver option helped; started from the settled levels it converges.
+    """
+    with open(CIRCUIT) as file:
+        text = file.read()
+    timing = bench.parameters(text, ["stop"])
+    includes = [cells, os.path.abspath(TOP)]
+
+    print("# enable: settling run, EN falling from the enabled operating point with the LO at 0 V", flush=True)
+    lines = circuit_lines(text, SETTLE_LINES) + [model.NODESET]
+    bench.simulate(place, "settle", bench.deck("islquad enable bench, settling", header, includes, lines,
+                                               [f"tran 1n {SETTLE_STOP} 0 {SETTLE_STEP_LIMIT}", "write settle.raw"]))
+    levels = bench.node_levels(bench.vectors(place, "settle.raw"))
+
+    print(f"# enable: main run from {len(levels)} nodesets", flush=True)
+    with open(cells) as file:
+        cell_text = file.read()
+    with open(TOP) as file:
+        top_text = file.read()
+    kept = [".save " + " ".join([*OUTPUT, LO, *LO_I, SUPPLY_LEVEL, SUPPLY, LOGIC_SUPPLY, MIRROR, PIN, *LINES.values()])]
+    body = circuit_lines(text) + nodesets(levels)
+    probe = bench.deck("islquad enable bench", header, includes, body, [])
+    saves = netlist.save_lines([cell_text, top_text, probe])
+    bench.simulate(place, "run", bench.deck("islquad enable bench", header, includes + [os.path.abspath(KICK)],
+                                            body + saves + kept,
+                                            [f"tran 2p {timing['stop']:.6g} 0 {STEP_LIMIT}", "write enable.raw"]))
+    return measure(place)
+
+
+def main():
+    return bench.main(lambda place: run(place, *bench.inputs()), [])
+
+
 if __name__ == "__main__":
-    sys.exit(bench.main(measure, sys.argv[1:]))
+    sys.exit(main())

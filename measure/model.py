@@ -51,6 +51,9 @@ DRAIN_CURRENTS = {
     "q": ("@n.xdut.xmq.xm1.nsg13_hv_nmos[ids]", "@n.xdut.xmq.xm2.nsg13_hv_nmos[ids]"),
 }
 
+# Operating point started with VBNM near its level, as benches/modes.inc does for the plain decks
+NODESET = ".nodeset v(xdut.vbnm)=0.63"
+
 PARAMETERS = ("GAIN_I", "PHASE_I_DEG", "GAIN_RATIO", "QUADRATURE_ERROR_DEG", "OFFSET_I", "OFFSET_Q",
               "C3_I", "C5_I", "C3_Q", "C5_Q", "LEAKAGE_RE", "LEAKAGE_IM", "TRIM_STEP_I", "TRIM_STEP_Q")
 SAMPLE_HEADER = ["step", "time", "bb_i", "bb_q", "if_out"]
@@ -99,6 +102,7 @@ def transistor_deck(header, cells, timing, vdd, saves):
         *(f"r{name} {name}_source b{name} 100" for name in pins),
         f"vddd vddd 0 {logic:.6g}",
         "ren vddd en 1k",
+        NODESET,
         *(f"v{pin} {pin}_source 0 {{{pin}*{logic:.6g}}}" for pin in TRIM_PINS.values()),
         *(f"r{pin} {pin}_source {pin} 1k" for pin in TRIM_PINS.values()),
         f"xdut vcc 0 lo bbip bbin bbqp bbqn ifp ifn iref vddd en {bits('i')} {bits('q')} islquad",

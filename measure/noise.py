@@ -13,7 +13,9 @@ CIRCUIT = "benches/noise.inc"
 TOP = "cells/islquad.spice"
 SWEEP = "dec 20 1meg 1g"
 CHECK_SWEEP = "lin 3 100meg 400meg"
-SETTLE_S = 30e-9
+# The enable releases the bias lines 40 to 80 ns after EN rises with the ramp, so the held
+# transient runs well past that
+SETTLE_S = 250e-9
 F_IF = 380e6
 F_LOW = 1e6
 REFERENCE_OHM = 50.0
@@ -40,18 +42,6 @@ def latch_pairs(values):
         raise bench.MeasureError(f"no vector {error.args[0]} in the operating point") from None
 
 
-def node_levels(data):
-    """{node: last value} of every plain node voltage of a transient, for nodesets."""
-    levels = {}
-    for name, values in data.items():
-        match = re.fullmatch(r"v\(([\w.]+)\)", name)
-        if match and match[1] not in ("0", "gnd"):
-            levels[match[1]] = float(values[-1])
-    if not levels:
-        raise bench.MeasureError("the held transient wrote no node voltages")
-    return levels
-
-
 def held_state(data, stop, still=STILL_V):
     """Check that the held transient ended latched and still; return its node levels."""
     time = bench.vector(data, "time")
@@ -62,7 +52,7 @@ def held_state(data, stop, still=STILL_V):
         difference = bench.vector(data, f"v(xdut.xdiv.{latch}p)") - bench.vector(data, f"v(xdut.xdiv.{latch}n)")
         if abs(difference[-1] - difference[earlier]) > still:
             raise bench.MeasureError(f"latch {latch} still moves at the end of the held transient")
-    return node_levels(data)
+    return bench.node_levels(data)
 
 
 def check_open_slaves(operating, levels, limit=MOVED_V):

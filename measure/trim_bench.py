@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import bench, netlist, signal, trim
+from . import bench, model, netlist, signal, trim
 
 TOP = "cells/islquad.spice"
 KICK = "build/benches/kick.inc"
@@ -57,6 +57,7 @@ def circuit(vdd, codes, saves):
         *(f"r{name} {name}_source b{name} 100" for name in pins),
         f"vddd vddd 0 {logic:.6g}",
         "ren vddd en 1k",
+        model.NODESET,
         *(f"v{name} {name}_source 0 {{{name}*{logic:.6g}}}" for name in names),
         *(f"r{name} {name}_source {name} 1k" for name in names),
         f"xdut vcc 0 lo bbip bbin bbqp bbqn ifp ifn iref vddd en {' '.join(names)} islquad",
@@ -110,21 +111,24 @@ def window_phasor(place, name):
 
 
 def solve(zero, plus_i, plus_q):
-    """Rounded codes from the search's three zero-input phasors; codes beyond full scale fail the run."""
+    """Rounded codes from the search's three zero-input phasors, each brought into the DAC's range.
+
+    Returns the solution, the codes to apply and how many of them had to be brought into the range,
+    which the bench prints, so that a code beyond the range is never clipped silently."""
     solution = trim.solve(zero, plus_i, plus_q, PROBE_CODE)
-    if not solution.in_range:
-        raise bench.MeasureError(f"the solved codes {solution.code_i} and {solution.code_q} lie beyond full scale "
-                                 f"({trim.FULL_SCALE})")
-    return solution
+    applied = [min(trim.FULL_SCALE, max(trim.LOWEST, code)) for code in (solution.code_i, solution.code_q)]
+    beyond = sum(code != solved for code, solved in zip(applied, (solution.code_i, solution.code_q)))
+    return solution, applied, beyond
 
 
-def figures(solution, zero, trimmed, driven):
+def figures(solution, beyond, zero, trimmed, driven):
     """Codes and leakage figures from the search's solution and zero-input phasor and the check's two phasors."""
     if abs(trimmed) == 0 or abs(zero) == 0:
         raise bench.MeasureError("a zero-input carrier is exactly zero")
     return {
         "leakage_trimmed_dbc": 20 * np.log10(abs(driven) / abs(trimmed)),
         "leakage_untrimmed_dbc": 20 * np.log10(abs(driven) / abs(zero)),
+        "codes_beyond_range": beyond,
         "code_i": solution.code_i,
         "code_q": solution.code_q,
         "solved_i": solution.exact_i,
@@ -160,9 +164,12 @@ def measure(place, header, cells):
             worst, where = vce, device
 
     # Check the rounded codes: zero input, then 1.0 V differential on I
-    solution = solve(found["search_zero"], found["search_i"], found["search_q"])
-    print(f"# trim: check at codes ({solution.code_i}, {solution.code_q})", flush=True)
-    settings = check_settings(solution.code_i, solution.code_q)
+    solution, applied, beyond = solve(found["search_zero"], found["search_i"], found["search_q"])
+    if beyond:
+        print(f"# trim: the solved codes ({solution.code_i}, {solution.code_q}) lie beyond the range "
+              f"{trim.LOWEST} to {trim.FULL_SCALE}", flush=True)
+    print(f"# trim: check at codes ({applied[0]}, {applied[1]})", flush=True)
+    settings = check_settings(*applied)
     bench.simulate(place, "check", session(header, cells, vdd, saves, "islquad trim check", settings))
     for name, *_ in settings:
         found[name], data = window_phasor(place, f"{name}.raw")
@@ -170,7 +177,7 @@ def measure(place, header, cells):
         if vce > worst:
             worst, where = vce, device
 
-    result = figures(solution, found["search_zero"], found["check_zero"], found["check_driven"])
+    result = figures(solution, beyond, found["search_zero"], found["check_zero"], found["check_driven"])
     result["vce_max_v"] = worst
     return result, [f"largest collector-emitter voltage at {where}, of {count} npn13G2"]
 

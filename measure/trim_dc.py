@@ -18,7 +18,7 @@ PINS = ("i(vtrimp)", "i(vtrimn)")
 DAC_SUPPLY = "i(vdddac)"
 # Drain, foot and Vdsat of every source: the seven bits on TRIMP and the fixed one on TRIMN
 SOURCES = tuple(("v(trimp)", f"v(xtrim.foot{bit})", f"v(@n.xtrim.xunit{bit}.nsg13_hv_nmos[vdss])") for bit in range(UNITS)) + (
-    ("v(trimn)", "v(xtrim.footr)", "v(@n.xtrim.xfixed.nsg13_hv_nmos[vdss])"),)
+    ("v(trimn)", "v(0)", "v(@n.xtrim.xfixed.nsg13_hv_nmos[vdss])"),)
 
 
 def differential(data, pair):

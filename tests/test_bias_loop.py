@@ -164,7 +164,7 @@ def test_open_copy_moves_the_follower_gate_and_keeps_a_replica():
     with open("cells/bias.spice") as file:
         text = bias_loop.open_copy(file.read())
     lines = {line.split()[0]: line.split() for line in text.split("\n") if line.startswith("x")}
-    assert text.startswith(".subckt bias_open iref vbnd vbnm vqb vblo vccbb vcc gnd enh follower_gate")
+    assert text.startswith(".subckt bias_open iref vbnd vbnm vqb vblo vccbb vcc gnd en follower_gate")
     assert lines["xmhelp"][1:4] == ["vcc", "follower_gate", "core"]
     assert lines["xmhelp_replica"][1:4] == ["vcc", "refi", "core_replica"]
     assert lines["xmload_replica"][1:3] == ["core_replica", "core_replica"]

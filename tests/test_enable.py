@@ -29,7 +29,7 @@ def rise(time, start, tau, final, initial=0.0):
 
 
 def run_folder(path, output_tau=20e-9, line_taus=None, divider_delay=20e-9, dips=None, standby=(3e-6, 3e-6, 3e-6),
-               mirror_on=100e-6, deck=DECK, drop=None, stop=STOP, rises=None, disable_dips=None):
+               mirror_on=100e-6, deck=DECK, drop=None, stop=STOP, rises=None, disable_dips=None, disable_tau=5e-9):
     """A run folder of the enable bench with known settling, dips and standby currents."""
     line_taus = line_taus or {}
     dips = dips or {}
@@ -42,8 +42,9 @@ def run_folder(path, output_tau=20e-9, line_taus=None, divider_delay=20e-9, dips
     count = time >= T_ON + divider_delay
     divided = 0.3 * np.tanh(20 * np.sin(2 * np.pi * F_IF * (time - T_ON - divider_delay)))
     lo_i = np.where(count, divided, 0.3 * np.tanh(20 * np.sin(2 * np.pi * F_LO / 2 * time)))
+    decay = -(17e-3 * np.exp(-np.clip(time - T_OFF, 0, None) / disable_tau) + standby[0])
     supply = np.select([time < T_VDDD_OFF, time < T_VDDD_ON, time < T_ON, time < T_OFF],
-                       [-standby[0], -standby[1], -standby[2], -17e-3], -1e-3)
+                       [-standby[0], -standby[1], -standby[2], -17e-3], decay)
     supply = supply + 50e-6 * np.sin(2 * np.pi * F_LO * time)
     vectors = {"time": time, "v(ifp)": 2.75 + output / 2, "v(ifn)": 2.75 - output / 2,
                "v(lo)": 0.316 * np.sin(2 * np.pi * F_LO * time), "v(xdut.loip)": 2.0 + lo_i / 2,
@@ -119,7 +120,7 @@ def test_standby_counts_a_mirror_left_delivering(tmp_path):
     print("a mirror that keeps 100 uA flowing in standby must show in the figure")
     folder = run_folder(tmp_path)
     data = raw.read(folder / "enable.raw")
-    data["i(vimir)"] = np.full_like(data["time"], 100e-6)
+    data["i(vimir)"] = np.where(data["time"] < T_OFF, 100e-6, 0.0)
     raw.write(folder / "enable.raw", data)
     figures, _ = enable.measure(folder)
     assert figures["standby_vddd_off_ua"] == pytest.approx(103.0, abs=0.05)
@@ -194,4 +195,48 @@ def test_failed_operating_point_fails(tmp_path):
     folder = run_folder(tmp_path)
     (folder / "run.log").write_text("Warning: transient op started\n")
     with pytest.raises(bench.MeasureError, match="operating point"):
+        enable.measure(folder)
+
+
+def test_settling_circuit_swaps_the_named_devices_only():
+    print("the settling run holds VDDD, lets EN fall at 1 ns and stops the LO; every other line stays")
+    text = "* circuit\nvddd vddd 0 pwl(0 1 9n 1 11n 0\n+ 270n 1 272n 0)\nven en_source 0 pwl(0 0 31n 0)\nvlo lo_source 0 sin(0 0.632 1.52g)\nrlo lo_source lo 50\n"
+    lines = enable.circuit_lines(text, enable.SETTLE_LINES)
+    assert lines[1] == enable.SETTLE_LINES["vddd"] and lines[2] == enable.SETTLE_LINES["ven"]
+    assert lines[3] == "vlo lo_source 0 0" and lines[4] == "rlo lo_source lo 50" and len(lines) == len(text.split("\n")) - 1
+    assert enable.circuit_lines(text) == text.split("\n")
+
+
+def test_settling_circuit_without_a_named_device_fails():
+    with pytest.raises(bench.MeasureError, match="vlo"):
+        enable.circuit_lines("* circuit\nvddd vddd 0 1.2\nven en_source 0 0\n", enable.SETTLE_LINES)
+
+
+def test_nodesets_carry_every_level():
+    found = enable.nodesets({"xdut.vbnm": 0.0, "xdut.xlo.lemit": 2.6455})
+    assert found == [".nodeset v(xdut.vbnm)=0.000000e+00", ".nodeset v(xdut.xlo.lemit)=2.645500e+00"]
+
+
+@pytest.mark.parametrize("tau", [4e-9, 9e-9])
+def test_disable_time_of_a_known_decay(tmp_path, tau):
+    print(f"17 mA decaying with {tau * 1e9:g} ns after the logic supply falls crosses 100 uA after 5.17 time constants")
+    figures, _ = enable.measure(run_folder(tmp_path, disable_tau=tau))
+    wanted = tau * math.log(17e-3 / (enable.DISABLED_A - 3e-6))
+    assert figures["disable_ns"] == pytest.approx(1e9 * wanted, abs=1e9 / F_LO)
+    assert figures["standby_ua"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_current_left_at_the_end_of_the_run_fails(tmp_path):
+    print("a decay of 30 ns is still over 100 uA when the run ends 60 ns after the disable")
+    with pytest.raises(bench.MeasureError, match="at the end of the run"):
+        enable.measure(run_folder(tmp_path, disable_tau=30e-9))
+
+
+def test_mirror_left_delivering_after_the_disable_counts(tmp_path):
+    print("the reference mirror keeps delivering 100 uA after the disable: never disabled")
+    folder = run_folder(tmp_path)
+    data = raw.read(folder / "enable.raw")
+    data["i(vimir)"] = np.where(data["time"] >= T_ON, 100e-6, 0.0)
+    raw.write(folder / "enable.raw", data)
+    with pytest.raises(bench.MeasureError, match="at the end of the run"):
         enable.measure(folder)

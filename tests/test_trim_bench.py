@@ -20,43 +20,53 @@ def search(offset_i, offset_q, **keywords):
 
 def test_solved_codes_cancel_known_offsets_of_both_signs():
     print("offsets of +8.1 and -6.0 mV with a 0.4 mV step want codes -20 and +15")
-    solution = trim_bench.solve(*search(8.1e-3, -6.0e-3))
-    assert (solution.code_i, solution.code_q) == (-20, 15)
+    solution, applied, beyond = trim_bench.solve(*search(8.1e-3, -6.0e-3))
+    assert (solution.code_i, solution.code_q) == (-20, 15) and applied == [-20, 15] and beyond == 0
     assert solution.exact_i == pytest.approx(-20.25)
     assert solution.exact_q == pytest.approx(15.0)
 
 
 def test_paths_are_not_exchanged():
     print("an offset on Q alone is trimmed on Q alone")
-    solution = trim_bench.solve(*search(0.0, 10e-3))
-    assert (solution.code_i, solution.code_q) == (0, -25)
+    solution, applied, _ = trim_bench.solve(*search(0.0, 10e-3))
+    assert (solution.code_i, solution.code_q) == (0, -25) and applied == [0, -25]
 
 
 def test_leakage_residual_folds_into_the_codes():
     print("a residual carrier on the I axis moves the I code by its size in steps")
-    solution = trim_bench.solve(*search(0.0, 0.0, leak=0.136 * 2e-3))
+    solution, _, _ = trim_bench.solve(*search(0.0, 0.0, leak=0.136 * 2e-3))
     assert (solution.code_i, solution.code_q) == (-5, 0)
 
 
-def test_code_beyond_full_scale_fails_and_names_it():
-    print("an offset of 30 mV needs 75 steps of 0.4 mV, beyond 63")
-    with pytest.raises(bench.MeasureError, match="-75 and 0 lie beyond full scale"):
-        trim_bench.solve(*search(30e-3, 0.0))
+@pytest.mark.parametrize("offsets, solved, applied, beyond", [((30e-3, 0.0), (-75, 0), [-64, 0], 1),
+                                                             ((-30e-3, 30e-3), (75, -75), [63, -64], 2),
+                                                             ((-25.7e-3, 0.0), (64, 0), [63, 0], 1)])
+def test_code_beyond_the_range_is_brought_in_and_counted(offsets, solved, applied, beyond):
+    print(f"offsets of {offsets} V need codes {solved}, which the DAC's -64 to 63 cannot all reach")
+    solution, found, count = trim_bench.solve(*search(*offsets))
+    assert (solution.code_i, solution.code_q) == solved
+    assert found == applied and count == beyond
+
+
+def test_codes_beyond_the_range_are_printed():
+    solution, _, beyond = trim_bench.solve(*search(30e-3, 0.0))
+    found = trim_bench.figures(solution, beyond, carrier(30e-3, 0.0), 1e-4 + 0j, 0.136 + 0j)
+    assert found["codes_beyond_range"] == 1 and found["code_i"] == -75
 
 
 def test_leakage_figures_known():
     print("1 uV of trimmed carrier under 136 mV is 102.7 dBc")
-    solution = trim_bench.solve(*search(8e-3, -8e-3))
-    found = trim_bench.figures(solution, carrier(8e-3, -8e-3), 1e-6 + 0j, 0.136 + 0j)
+    solution, _, beyond = trim_bench.solve(*search(8e-3, -8e-3))
+    found = trim_bench.figures(solution, beyond, carrier(8e-3, -8e-3), 1e-6 + 0j, 0.136 + 0j)
     assert found["leakage_trimmed_dbc"] == pytest.approx(20 * math.log10(0.136 / 1e-6))
     assert found["leakage_untrimmed_dbc"] == pytest.approx(20 * math.log10(1 / math.hypot(8e-3, 8e-3)))
     assert (found["code_i"], found["code_q"]) == (-20, 20)
 
 
 def test_zero_carrier_fails():
-    solution = trim_bench.solve(*search(8e-3, -8e-3))
+    solution, _, beyond = trim_bench.solve(*search(8e-3, -8e-3))
     with pytest.raises(bench.MeasureError, match="exactly zero"):
-        trim_bench.figures(solution, carrier(8e-3, -8e-3), 0j, 0.136 + 0j)
+        trim_bench.figures(solution, beyond, carrier(8e-3, -8e-3), 0j, 0.136 + 0j)
 
 
 def test_code_pins_sign_and_magnitude():

@@ -33,7 +33,6 @@ def sweep(codes, offset, idle=IDLE_A, lsb=LSB_A, gain=GAIN, vds=0.6, vdss=0.12, 
                "i(vdddac)": np.full_like(codes, -1e-12), "v(vcc)": np.full_like(codes, 3.0),
                "v(bbp_source)": np.full_like(codes, 1.5), "v(bbn_source)": np.full_like(codes, 1.5),
                "v(trimp)": np.full_like(codes, vds), "v(trimn)": np.full_like(codes, vds),
-               "v(xtrim.footr)": np.full_like(codes, 0.3e-3),
                "v(@n.xtrim.xfixed.nsg13_hv_nmos[vdss])": np.full_like(codes, vdss)}
     for bit in range(7):
         vectors[f"v(xtrim.foot{bit})"] = np.full_like(codes, 0.3e-3)
@@ -237,8 +236,8 @@ def test_headroom_counts_the_fixed_source_on_trimn(tmp_path):
     data["v(trimn)"] = np.full_like(data["v(trimn)"], 0.35)
     raw.write(folder / "trim_low.raw", data)
     figures, _ = trim_dc.measure(folder)
-    assert figures["dac_vds_min_v"] == pytest.approx(0.35 - 0.3e-3, abs=1e-9)
-    assert figures["dac_saturation_margin_v"] == pytest.approx(0.35 - 0.3e-3 - 0.12, abs=1e-9)
+    assert figures["dac_vds_min_v"] == pytest.approx(0.35, abs=1e-9)
+    assert figures["dac_saturation_margin_v"] == pytest.approx(0.35 - 0.12, abs=1e-9)
 
 
 def test_headroom_leaves_out_stopped_sources():

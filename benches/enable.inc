@@ -1,9 +1,8 @@
-* islquad enable bench
+* islquad enable bench circuit
 
-* Start in standby with the logic supply up. The logic supply is removed at t_vddd_off and returns at
-* t_vddd_on with EN still low, EN rises at t_on and falls again at t_off. With VDDD absent at the
-* start, the kit's HBTs stall the operating point. Standby is taken before EN rises, because after
-* EN falls the mixers' inner nodes charge through the quads for a few hundred nanoseconds.
+* The run starts in standby with the logic supply up. The logic supply is removed at t_vddd_off and
+* returns at t_vddd_on with EN still low, and EN rises at t_on. At t_off the logic supply is removed
+* again, which leaves EN's driver unpowered, so EN's own pull-down must turn the IP off.
 .param t_vddd_off=9n
 .param t_vddd_on=20n
 .param t_on=31n
@@ -17,7 +16,8 @@
 vcc vcc 0 {vdd}
 vccl vccl 0 {vdd}
 vref vref 0 {vdd}
-vddd vddd 0 pwl(0 {0.4*vdd} {t_vddd_off} {0.4*vdd} {t_vddd_off+2n} 0 {t_vddd_on} 0 {t_vddd_on+2n} {0.4*vdd})
+vddd vddd 0 pwl(0 {0.4*vdd} {t_vddd_off} {0.4*vdd} {t_vddd_off+2n} 0 {t_vddd_on} 0 {t_vddd_on+2n} {0.4*vdd}
++ {t_off} {0.4*vdd} {t_off+2n} 0)
 
 * reference through an hv PMOS mirror, as a chip's reference block delivers it
 * The pin carries the mirror's drain and the wiring across the chip, taken as 2 pF.
@@ -30,9 +30,10 @@ irefl_in irefl_gate 0 100u
 xmirinl irefl_gate irefl_gate vccl vccl sg13_hv_pmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.5u ps=62.1u
 xmiroutl irefl irefl_gate vccl vccl sg13_hv_pmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.5u ps=62.1u
 
-* EN from the logic through 1 kohm of driver; zero trim
-ven en_source 0 pwl(0 0 {t_on} 0 {t_on+logic_edge} {0.4*vdd} {t_off} {0.4*vdd} {t_off+logic_edge} 0)
-ren en_source en 1k
+* EN from a core inverter on the logic supply, driven at the logic's levels; zero trim
+ven en_source 0 pwl(0 {0.4*vdd} {t_on} {0.4*vdd} {t_on+logic_edge} 0)
+xendp en en_source vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xendn en en_source 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * LO at 0 dBm from 50 ohm
 vlo lo_source 0 sin(0 0.632 1.52g)
@@ -48,23 +49,5 @@ rbqp bq_source bbqp 100
 rbqn bq_source bbqn 100
 
 * modulator and IF VGA input
-.include cells/islquad.spice
 xdut vcc 0 lo bbip bbin bbqp bbqn ifp ifn iref vddd en 0 0 0 0 0 0 0 0 0 0 0 0 0 0 islquad
 xload ifp ifn irefl vccl 0 ifvga_input
-
-* start-up noise at one latch output
-.include build/benches/kick.inc
-
-.include build/benches/enable.save.inc
-.save v(ifp) v(ifn) v(lo) v(vcc) i(vcc) i(vddd) i(vimir) v(iref) v(xdut.loip) v(xdut.loin)
-.save v(xdut.vbnd) v(xdut.vbnm) v(xdut.vqb) v(xdut.vblo)
-
-* Cap the step at 20 ps. At tt, 10 and 20 ps gave the same standby, enable time and dip.
-.tran 2p {stop} 0 20p
-
-.control
-run
-write enable.raw
-.endc
-
-.end

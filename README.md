@@ -11,6 +11,10 @@ reference current sets every tail.
 Each latch steers one tail between a strong sample pair and a hold pair that is weakened by
 emitter degeneration, so the hold-to-sample handover is fast while both phases swing alike.
 
+EN turns the IP on and off, and a 7-bit current DAC on each mixer's split tail trims the carrier
+leakage (TI and TQ, two's complement). All three come from the chip's 1.2 V logic (VDDD), either
+directly or through `islquad_ctrl`, a 3-wire serial register taken through the kit's OpenROAD flow.
+
 ```
             +----------+  CKP/CKN  +--------------------------+  LOI  +-----------+
  LO (50R) ->| lo_input |---------->| divider                  |------>| mixer (I) |--+
@@ -18,6 +22,7 @@ emitter degeneration, so the hold-to-sample handover is fast while both phases s
                                    | Johnson /4, EF buffers   |------>| mixer (Q) |--+---------> IF VGA
             +----------+           +--------------------------+       +-----------+  |
  IREF ----->| bias     |--- VBND (LO tails), VBNM (mixer tails), VQB, VBLO   BBI, BBQ   rsil loads
+ EN ------->| + enable |--- VCCBB (the mixers' level-shift supply)   TI, TQ --> trim_dac (I), (Q)
             +----------+
 ```
 
@@ -96,7 +101,9 @@ mismatch-corners`, `doc/crossings.rst`), the mixer's linearity and common-mode a
 ## Using it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Icarus Verilog, Python 3 with NumPy,
-pytest and matplotlib, and `signoff`, the sign-off command installed on the design machines. The project signs off only what
+pytest and matplotlib, KLayout's Python module (`$PYTHON_EXE`), Magic and netgen, the
+OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD, and `signoff`, the sign-off command
+installed on the design machines. The project signs off only what
 `signoff run` ends with a last line of SIGNOFF PASS; SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`.
 
@@ -108,7 +115,9 @@ Run the tests of the measurement scripts and the model's self-checking testbench
 
     make test
 
-`make model-check` runs that testbench alone in Icarus.
+`make model-check` runs that testbench alone in Icarus. `make ctrl-check` runs the control
+register's testbench, and `make ctrl-flow` takes the register through the OpenROAD flow and prints
+its slack, DRC and LVS figures (about five CPU minutes).
 
 `make signoff` runs the whole sign-off of the modulator (every bench at every corner, with 30
 mismatch samples). `.ci/run` does that after the build and the tests, and also runs
@@ -128,9 +137,11 @@ its cores.
 
 | Path | Contents |
 |---|---|
-| `cells/` | One hand-written SPICE subcircuit a block: `islquad` (top), `lo_input`, `divider`, `mixer`, `bias`, and the bench load `ifvga_input` |
-| `benches/` | ngspice decks: `phasor`, `tone`, `divider`, `ramp`, `latch`, `divider_alone`, `lo_input_alone`, `lo_absent`, the bias loop's and the noise estimate's circuits, and `kick.py`, which writes the start-up noise |
-| `measure/` | The benches' measurement scripts, which read each run's raw file, and the command benches `bias_loop`, `model` and `noise` |
+| `cells/` | One hand-written SPICE subcircuit a block: `islquad` (top), `lo_input`, `divider`, `mixer`, `bias`, `trim_dac`, and the bench load `ifvga_input` |
+| `benches/` | ngspice decks: `phasor`, `tone`, `divider`, `ramp`, `enable`, `latch`, `trim_dc`, `divider_alone`, `lo_input_alone`, `mixer_alone`, `lo_absent`, the mode pins of the other whole-circuit decks (`modes.inc`), the bias loop's and the noise estimate's circuits, and `kick.py`, which writes the start-up noise |
+| `measure/` | The benches' measurement scripts, which read each run's raw file, the trim search's arithmetic (`trim.py`), and the command benches `bias_loop`, `model`, `noise`, `trim_bench`, `ctrl_bench` and `ctrl_flow` |
+| `rtl/` | The control register `islquad_ctrl` and its self-checking testbench |
+| `flow/` | The control register's OpenROAD configuration, constraints and timing script |
 | `model/` | The real-number SystemVerilog model `islquad.sv`, its self-checking testbench and the tone top that the model bench runs |
 | `layout/` | The klayout.db scripts of the divider, the mixer and the LO input with their shared drawing primitives (`draw.py`), their plot, and the finger merge of their extractions |
 | `tests/` | Known-answer tests of the scripts, and the planted faults (`tests/faults/`) |
@@ -146,12 +157,17 @@ its cores.
 | LO | 0.5 to 3.2 GHz sine from 50 ohm, 0 dBm; 1.52 GHz in use |
 | BBIP, BBIN, BBQP, BBQN | 1.5 V common mode (1.4 to 1.6 V), 1.0 V differential nominal, 1.3 V peak; each pin sources about 0.5 mA into the driver |
 | IFP, IFN | 380 MHz differential, common mode VCC - 0.25 V, into the IF VGA input pair |
-| IREF | 100 uA pushed into the pin, which sits at 2.02 V at tt (2.19 V at ss_cold, 1.86 V at ff_hot) |
+| IREF | 100 uA pushed into the pin, which sits at 2.06 V at tt (2.21 V at ss_cold, 1.90 V at ff_hot); open and pulled to VCC by the mirror while EN is low |
+| VDDD | the chip's 1.2 V logic supply (1.08 to 1.32 V); the benches set it to 0.4 VCC |
+| EN | VDDD logic, high to enable; 200 kohm inside holds it low while its driver is unpowered or floating |
+| TI[6:0], TQ[6:0] | VDDD logic, the trim codes of the I and Q paths in two's complement, 0 for no trim |
 
 ## Benches and figures
 
-The `phasor`, `tone`, `divider` and `ramp` benches and the `model` bench's transistor run simulate the whole top with a copy of the IF VGA
-input pair as load. The LO comes from a 50 ohm source and each baseband pin through 100 ohm. A
+The `phasor`, `tone`, `divider`, `ramp`, `enable` and `trim` benches and the `model` bench's
+transistor run simulate the whole top with a copy of the IF VGA input pair as load, VDDD at 0.4 VCC
+(1.08, 1.2 and 1.32 V at the three corners), EN high through 1 kohm and zero trim, unless the bench
+drives them itself. The LO comes from a 50 ohm source and each baseband pin through 100 ohm. A
 seeded noise current at one latch output starts the counter, in 1 ns bursts every 20 ns
 (`benches/kick.py`), and each of their measurements fails when ngspice fell back to a transient
 operating point. Each prints `vce_max_v`, the largest collector to emitter voltage of any npn13G2
@@ -163,7 +179,12 @@ alone, fed through a kit hv PMOS mirror and loaded by real copies of the tails i
 |---|---|---|
 | `phasor` | LO at 1.52 GHz; baseband windows zero, +I, -I, +Q, -Q at 1.0 V differential DC, stepped in 1 ns and settled for 8 ns | `out_mv`, `image_dbc`, `leakage_dbc`, `lo_error_deg`, `idd_ma`, each mixer's input-referred offset, LO amplitude and edge rate at the quad bases, the baseband pair's headroom, `iref_v` |
 | `tone` | LO at 1.52 GHz; I = cos and Q = sin at 10 MHz and `peak` (1.3 V peak differential) about `common` (1.5 V, and 1.4 V for row `sideband3_common_low`), one tone period from 12 ns | `wanted_mv`, `image_dbc`, `sideband3_dbc` (at f_LO/4 + 3 f_bb), `carrier_dbc`, the baseband pair's headroom at the tone's peaks |
-| `model` | The transistors through the phasor bench's five windows and DC steps of 0.5 and 1.3 V on I and on Q; then the fitted model in Icarus with 500 kHz tones at 1.0 and 1.3 V peak | `image_error_db`, `model_image_dbc`, `sideband3_dbc`, the fitted parameters, `vce_max_v` of its transistor run |
+| `model` | The transistors through the phasor bench's five windows and DC steps of 0.5 and 1.3 V on I and on Q, then trim code +32 on I and on Q, each from its own operating point in the same session; then the fitted model in Icarus with 500 kHz tones at 1.0 and 1.3 V peak | `image_error_db`, `model_image_dbc`, `sideband3_dbc`, the fitted parameters (`trim_step_i_mv` and `trim_step_q_mv` among them), `vce_max_v` of its transistor run |
+| `enable` | Standby from an operating point with EN low and VDDD up, VDDD removed at 9 ns and returned at 20 ns, EN up at 31 ns and down at 270 ns, LO running, 1.0 V differential DC on I, the reference through a kit PMOS mirror with 2 pF on the pin | `standby_ua` (the worst of `standby_en_low_ua`, `standby_vddd_off_ua` and `standby_vddd_return_ua`, each the IP's VCC current plus the mirror's output over 12 LO periods), `enable_ns` (the latest of the output within 0.5 dB, each bias line within 1% and the divider counting, each printed), `bias_dip_mv`, `bias_rise_mv`, `vce_max_v` |
+| `trim` | The trim search: offsets of +8 mV on I and -8 mV on Q at the driver; the zero-input carrier at codes (0, 0), (+32, 0) and (0, +32), codes solved and rounded (`measure/trim.py`), then the rounded codes at zero input and at 1.0 V on I, every run from its own operating point over two IF periods, in two ngspice sessions of one mismatch draw | `leakage_trimmed_dbc`, `leakage_untrimmed_dbc`, `code_i`, `code_q`, `vce_max_v` |
+| `trim_dc` | The extracted mixer alone on the summing loads and the IF VGA input, with its bias and one trim DAC on its tails through ammeters, quads held switched, baseband at common mode through 100 ohm; every code from -63 to 63, then full scale at 1.0 V DC of either sign, and two more DACs probed at 10 MHz | `trim_range_mv`, `trim_step_mv`, `trim_step_error_lsb`, `dac_current_ua`, `dac_vds_min_v`, `trim_cap_ff`, `trim_cap_change_ff` |
+| `ctrl_bench` | The control register's self-checking testbench in Icarus (no corners) | `failures`, `unknown_after_reset` |
+| `ctrl_flow` | The register through the kit's OpenROAD flow, timed at the slow and fast Liberty corners with extracted parasitics and 5% derates; the kit's KLayout DRC and LVS on its GDS; the testbench on its final netlist (no analog corners) | setup and hold slack at both corners, `route_violations`, `drc_violations`, `lvs_errors`, `final_netlist_failures` |
 | `divider` | LO at 0.5 to 3.2 GHz (6 GHz at tt) and at `lo_dbm` (0 dBm, and -6 dBm at 0.5 GHz), baseband at common mode | `ratio`, every latch's swing in its sample and hold phases and the least of them (`swing_min_v`), the clock edge at the latches (`clock_edge_vns`), the LO input's largest forward base-collector bias (`vbc_lo_input_v`) |
 | `ramp` | VCC, the reference currents (through hv PMOS mirrors from the ramping supply) and the baseband rise from zero in 1 us with the LO running | `settle_ns`, the lag of the S2D base and of every bias line at the end of the ramp |
 | `latch` | Sample and hold pairs on their own 0.8 mA tails | `gm_ratio`, sample over hold transconductance |
@@ -172,7 +193,7 @@ alone, fed through a kit hv PMOS mirror and loaded by real copies of the tails i
 | `lo_input_alone` | The extracted LO input alone, a 0.5 GHz sine at -6 dBm from 50 ohm, VBND and VBLO from the bias block on 100 uA, the extracted divider and both mixers as load | `edge_v_per_ns`, the least of `edge_rise_v_per_ns` and `edge_fall_v_per_ns` (CKP - CKN at its zero crossings), `vce_max_v` |
 | `mixer_alone` | The extracted mixer alone on the summing loads and the IF VGA input, bias from the bias block, LO at 380 MHz from copies of the LO followers driven at the latch outputs' levels through the latch load; 1.0 V differential DC baseband of each sign through 100 ohm per pin | `out_mv` (from the two windows' difference, so that the LO feedthrough cancels), `feedthrough_mv`, `lo_amp_v`, `vce_max_v` |
 
-Six faults are planted in copies of the project by signoff, and each must fail its row:
+Eight faults are planted in copies of the project by signoff, and each must fail its row:
 
 | Fault | Patch | Fails |
 |---|---|---|
@@ -181,6 +202,9 @@ Six faults are planted in copies of the project by signoff, and each must fail i
 | One latch's hold-pair bases exchanged in the layout | `tests/faults/divider_hold_swap.patch` | `lvs` of `signoff/divider.toml` |
 | The LO input's first limiting stage with its outputs crossed into the second in the layout | `tests/faults/lo_input_limiter_crossed.patch` | `lvs` of `signoff/lo_input.toml` |
 | The mixer's OUTN pair with its two bases exchanged in the layout | `tests/faults/mixer_quad_bases_swapped.patch` | `lvs` of `signoff/mixer.toml` |
+| The trim DACs' fixed source on TRIMN with its gate on ground, so each DAC pushes one way only | `tests/faults/trim_reference_off.patch` | `leakage_trimmed_corners` (the search's codes fall beyond the range) |
+| The gate resistor of the mixers' level-shift supply switch drawn at the minimum length | `tests/faults/enable_supply_fast.patch` | `enable_bias_rise` (the switch's edge lifts VQB far above VCC) |
+| The control register loses the last bit of every write frame | `tests/faults/ctrl_lost_bit.patch` | `ctrl_function` (104 failed checks) |
 
 `tests/test_fault_patches.py` checks that every patch applies to the current sources with no fuzz.
 
@@ -188,6 +212,39 @@ A phasor is (2/T) times the integral of v(IFP) - v(IFN) times exp(-j w t) over f
 with t counted from the LO source. With P_I = (P(+I) - P(-I))/2 and P_Q alike, the image figure is
 20 log10(|P_I + jP_Q| / |P_I - jP_Q|): Q lags I, so the lower sideband is wanted and a correct
 modulator gives a large positive figure. Leakage is 20 log10(|P(+I)| / |P(zero)|).
+
+## Control register
+
+`islquad_ctrl` (`rtl/islquad_ctrl.sv`) is a 3-wire serial register at VDDD on the kit's standard
+cells. It holds EN, TI and TQ. The chip's digital core can instead drive the 15 pins directly and
+leave the register out.
+
+| Port | Direction | Function |
+|---|---|---|
+| RESETN | in | asynchronous, active low; clears EN, TI, TQ and the frame |
+| SCLK | in | serial clock, at most 25 MHz, 50% duty |
+| CSB | in | low frames a transfer; high clears the frame at once |
+| SDI | in | data, sampled on SCLK rising edges, MSB first |
+| SDO | out | read-back, launched on SCLK rising edges; low while CSB is high and in a write |
+| EN, TI[6:0], TQ[6:0] | out | registered; they change only on the 16th edge of a write, or on reset |
+
+A frame is 16 bits. The first is 1 for a write and 0 for a read, and the other 15 are EN,
+TI[6:0] and TQ[6:0]. A write loads all 15 outputs together on the 16th edge. CSB rising earlier
+aborts the frame with no change, and edges after the 16th are ignored until CSB rises. A read
+leaves the outputs alone and launches EN on the first edge and TQ[0] on the 15th, so you sample
+SDO on edges 2 to 16.
+
+| Edge | SDI sampled | SDO launched in a read |
+|---|---|---|
+| 1 | 1 write, 0 read | EN |
+| 2 | EN | TI[6] |
+| 3 to 9 | TI[6] to TI[0] | TI[5] to TQ[6] |
+| 10 to 15 | TQ[6] to TQ[1] | TQ[5] to TQ[0] |
+| 16 | TQ[0]; a write loads the outputs | low |
+
+The timing assumes a master on the same chip that moves SDI, CSB and RESETN on SCLK's falling edge
+(as an SPI mode 0 master does) and samples SDO on the rising edge, each within a third of the
+period.
 
 ## Status
 
