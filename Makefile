@@ -93,7 +93,7 @@ mismatch-corners: all
 
 # Datasheet plots, each from its own record run; a run is made only where it is missing, so
 # remove its folder under build/records to run it again
-.PHONY: datasheet noise lo-absent
+.PHONY: datasheet noise lo-absent trim-corners trim-temperature chain
 
 datasheet: doc/division.png doc/mismatch.png doc/ramp.png doc/tone.png
 
@@ -125,6 +125,20 @@ build/records/datasheet_tone/spec/values.csv: | all
 # Noise estimate with the divider held, from .noise
 noise: all
 	signoff sim records/datasheet.toml noise --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/records/noise
+
+# Trim search over 30 samples at three corners
+trim-corners: all
+	signoff sim records/trim.toml trim --corner tt,ss_cold,ff_hot --samples 30 -j $(JOBS) --out build/records/trim_corners
+
+# The same samples of the typical part at -40 and 85 C: the search there, and the codes found at
+# 27 C checked there
+trim-temperature: all
+	signoff sim records/trim.toml trim --corner tt_cold,tt_hot --samples 30 -j $(JOBS) --out build/records/trim_temperature
+	signoff sim records/trim.toml trim_drift --corner tt --samples 30 -j $(JOBS) --out build/records/trim_drift
+
+# Serial writes through the control register in d_cosim, against the pins driven directly
+chain: all
+	signoff sim records/chain.toml chain --corner tt --samples 0 --out build/records/chain
 
 # Divider and IF output with the LO source at 0 V
 lo-absent: all

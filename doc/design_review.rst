@@ -361,3 +361,308 @@ input.
        slowly for the phasor windows (``doc/linearity.rst``, ``doc/failures.rst``).
      - Project row ``sideband3_common_low`` (``tone`` at 1.4 V common mode, every corner):
        53.2, 53.6 and 51.3 dBc at tt, ss_cold and ff_hot in the CI run (53.4, 54.1 and 51.5 dBc at 1.5 V, row ``sideband3``).
+
+Review of the drawn mixers and LO input
+---------------------------------------
+
+Every configuration stood signed off with the divider, the mixers and the LO input drawn. One read
+of their netlists, layouts and extractions, the phasor waveforms at ss_cold and the kit's mismatch
+models, with a clean-clone CI run and runs outside the benches, found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and state
+   * - R-16
+     - The level shift (375 ohm from each pin, 2.5 kohm to VCC) was sized for the benches' 8 ns
+       windows, so each baseband pin sources 0.52 mA into the driver and the gain depends on the
+       driver's impedance.
+     - Serious
+     - At most 0.15 mA a pin at every corner and the output within 1 dB up to 20 MHz, by a
+       compensated divider or a higher-impedance lift with longer windows; the datasheet states pin
+       current, input impedance, flatness and the gain from 0, 100 and 500 ohm.
+     - Open: ``baseband_inputs`` in ``signoff/pending``. The enable already opens the lift's VCC end
+       in standby (S-2).
+   * - R-17
+     - The worst image of 30 samples (46.4 to 47.2 dBc on three drawn blocks) rests on a 2 x 24.5 um
+       degeneration resistor, whose sheet resistance mismatch sets two thirds of the image power.
+     - Serious
+     - Widen the degeneration four times in area, find what sets the phase sigma, aim at 50 dBc.
+     - Open: ``image_margin`` in ``signoff/pending``. In the CI run the worst of 30 is 47.3 dBc
+       (limit 35).
+   * - R-18
+     - The output's LO harmonics (3 f_LO/4 +- f_bb, about 10 dB under the wanted sideband for a
+       near-square output) are not stated.
+     - Minor
+     - A datasheet figure from a tone run's spectrum.
+     - Open: not yet in the datasheet.
+   * - R-19
+     - The extraction merges each side's six tail units into one device.
+     - Minor
+     - None: a merged device keeps its units' threshold statistics (the kit draws them per
+       sigma / sqrt(m w l)), and its W and L draws make it slightly pessimistic.
+     - Closed by reading the kit's mismatch models.
+
+Review of the plan for the modes
+--------------------------------
+
+The plan for the enable, the trim and the control register was read against the circuit as built,
+twice, for faults between the parts, at mode changes and against the budgets. The fixes are in the
+circuit as described under S-3 to S-6 and M-1 to M-3 below; the findings stand as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and state
+   * - E-1
+     - At enable VBND rises in nanoseconds while VBNM's 60 to 100 pF charge through the copy that
+       hung from the VBLO/VQB string, pulling VBLO down 0.7 to 1.4 V under the LO input's running
+       tail.
+     - Serious
+     - VBNM's copy hangs from VCC and the string has its own 0.42 mA copy on VBND (E-10).
+     - Rows ``enable_bias_dip`` and ``vce_enable`` (bench ``enable``, every corner): the largest dip
+       of
+       VBLO or VQB under its enabled level through both EN edges is 11.7 mV (limit 100) and the
+       largest Vce 1.27 V.
+   * - E-2, E-11
+     - Grounding the IREF pin takes the mirror's 100 uA, a clamp near its working level does too,
+       and opening it lifts the followers' gates.
+     - Serious
+     - A series pFET opens the pin, which rises to VCC where the mirror delivers nothing; the
+       follower-gate net, VBND and VBNM are held at ground. At enable the pFET closes at once and
+       the holds release about 40 to 80 ns later, so the pin's charge drains into the held net.
+       The bench states 2 pF on the pin.
+     - Row ``standby`` (every corner): 1.65 uA of VCC current plus the mirror's output at
+       worst (limit 10), the mirror's part 0.000 uA.
+   * - E-3
+     - Circuit faults in the bias and the top stop acting once those blocks are drawn.
+     - Serious
+     - When the bias and the top are drawn, each fault becomes one patch to both the SPICE and the
+       layout script.
+     - Open until the bias and the core are drawn (``bias_layout``, ``core``); both are schematic
+       now, so the faults still act.
+   * - E-4, E-14
+     - The trim search and the enable window did not fit the CI budget.
+     - Serious
+     - One session a sample, every code pair and the check from its own operating point over two IF
+       periods (S-4); 10 samples at tt and the two extreme corners in CI; the enable bench spans
+       350 ns; step caps where they move no figure (S-5).
+     - The CPU line of ``.ci/run``: 227 CPU minutes and 45 minutes of wall time on 8 cores
+       (budget 240 CPU minutes and about 40 minutes), with other runs sharing the machine.
+   * - E-5, E-12
+     - A range of +-15 mV is only 2.3 times the worst untrimmed sample, and the DAC's range is least
+       where rppd is lowest.
+     - Minor
+     - +-20 mV at every corner, 0.5 mV step at most.
+     - Rows ``trim_range`` and ``trim_step`` (bench ``trim_dc``, every corner): 25.1 mV at worst
+       and 0.422 mV at worst.
+   * - E-6
+     - LSB units near 0.3 uA in weak inversion mismatch by 10 to 15%, so a rounded code can land
+       a step or two off.
+     - Minor
+     - Sources of 4.8 um on 10.4 um per LSB, one instance a bit.
+     - Row ``trim_step_error`` (10 samples at tt): 0.23 of a step at worst (limit 0.5).
+   * - E-7
+     - A latching shifter powers up in either state when VCC rises before VDDD.
+     - Minor
+     - EN crosses to VCC through a ratioed inverter, which holds no state, behind a 200 kohm
+       pull-down on the pin (the weak pull-down of the fix), so EN reads low while its driver is
+       unpowered or floating (S-7). The trim codes need no shifters (S-3).
+     - Row ``standby`` over its windows with VDDD removed and returned with EN low:
+       1.56 uA at worst.
+   * - E-8
+     - The plan's trim fault, a DAC with its sign bit inverted, flips the measured step and the
+       solved code alike, so the trimmed leakage would still read 60 dBc.
+     - Serious
+     - The trim's fault pushes one way only: the DAC's fixed source on TRIMN left off
+       (``tests/faults/trim_reference_off.patch``), aimed at the corners' trim row, which reruns two
+       search runs.
+     - The faults check of the CI run.
+   * - E-9
+     - 1 mV of ground between a bias diode and its tails moves them 3%.
+     - Serious
+     - A quiet ground line or a local diode per block, with the drops reckoned and recorded.
+     - Open until the core is drawn (``core``).
+   * - E-10
+     - VBNM's charge through the string pulls VBLO and VQB down whatever the order of release.
+     - Serious
+     - As E-1. The string's copy is 19.2 um on 1 um, four units (0.42 mA).
+     - As E-1.
+   * - E-13
+     - Once the core is the listed cell, a command bench that lists the bias alone may simulate its
+       schematic.
+     - Minor
+     - Each such bench says which netlist it simulates.
+     - Open until the core is drawn (``core``).
+
+Found in building the modes
+---------------------------
+
+Building the modes changed the plan in the places below. Each change was read by the independent
+review of the modes that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and state
+   * - S-3
+     - Fifteen level shifters, the detector and two sign-magnitude DACs added 232 transistors to a
+       circuit of about 40, and the kit's compiled MOS models cost a full evaluation at every step:
+       the phasor bench took 8.2 CPU minutes at tt instead of 2.4.
+     - Serious for CI
+     - The trim DACs are two's complement. Seven binary sources on TRIMP are switched in their feet
+       by core nFETs straight from VDDD (the feet stay under 0.5 V), bit 6 through a core inverter,
+       against a fixed 64-unit source and its replica on TRIMN. No trim bit needs a level shifter.
+       Code 0, the register's reset value and pins held low, is zero trim. The fixed source has no
+       switch of its own, which offsets code 0 by about half a step, and the replica's source sits
+       on its gate, so no node of it floats.
+     - ``trim_dc`` (every corner and 10 samples) and ``trim`` rows; the CPU line of ``.ci/run``.
+   * - S-4
+     - A code change pulls VBNM down by up to 31 mV through the DAC sources' feet, which takes
+       45 ns to settle, so three code pairs in one transient would each need 50 ns.
+     - Minor
+     - The search runs each code pair from its own operating point in one ngspice session, which
+       keeps the sample's mismatch; the zero-input carrier holds within 0.1% from 8 ns on, read over
+       two IF periods. The model's trim step is fitted the same way.
+     - Rows ``leakage_trimmed`` and ``leakage_trimmed_corners``: 69.1 dBc at worst over 10 samples
+       at tt, and 77.5 and 76.6 dBc at ss_cold and ff_hot (limit 60).
+   * - S-5
+     - The phasor, model and trim runs were capped at 4 ps, the tone at 5 ps and the ramp and the
+       enable at 10 ps, which set their step counts.
+     - Minor
+     - 8 ps, 10 ps and 20 ps, which moved no figure beyond its numerical scatter (phasor at tt:
+       image 63.0 to 64.3 dBc at 4, 6 and 8 ps; tone at ss_cold: 0.05 dB; ramp and enable at tt:
+       equal). 12 ps on the phasor saved 8% and was not taken.
+     - Every row of the CI run.
+   * - S-7
+     - EN's latching level shifter and its VDDD detector (17 transistors) cost about 12% of every
+       whole-circuit run, and with the other mode blocks CI took 270 CPU minutes.
+     - Serious for CI
+     - A ratioed input stage in the bias: EN's 200 kohm pull-down, an hv nFET of 4/0.5 um against
+       an hv pFET of 0.3/10 um sized for 1 to 3 uA, and an inverter. The pull-up draws only while
+       EN is high, and the stage holds no state, so no detector is needed.
+     - Rows ``standby`` and ``enable_time``.
+   * - S-6
+     - With VDDD absent and every tail off, the operating point stalled on the LO input's HBTs at
+       zero current; started enabled, standby read 27 uA 100 ns after EN fell, while the mixers'
+       inner nodes still charged through the quads.
+     - Minor
+     - The enable bench starts in standby with VDDD up and takes standby over whole LO periods
+       before EN rises.
+     - Row ``standby``.
+   * - S-8
+     - Left to the 400 kohm gate resistor, the level-shift supply switch took 300 ns to open, and
+       2 mA still flowed 80 ns after EN fell. A direct pull-up on the switch's gate opened it in a
+       nanosecond but pulled VQB 0.2 V down.
+     - Minor
+     - The switch opens through its own 40 kohm path (about 20 ns), and a pFET sets the holds'
+       delay node at once on disable while their release keeps its delay.
+     - Row ``disable_time`` (every corner): from the loss of VDDD with EN high until the VCC
+       current and the mirror's output stay under 100 uA, 53.3 ns at worst (limit 1000).
+
+Review of the modes
+-------------------
+
+One reviewer who had no part in the modes read the bias, the top, the shifters, the DACs, their
+benches, the model, the register and its flow, and ran cheap scratch simulations (``trim_dc``,
+``level_shift`` and the whole top with the LO off, to 420 ns and to 5 us).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and state
+   * - M-1
+     - The mixers decouple VQB to their VCC port, which the enable switches: VCCBB rose from 1.5 V
+       to VCC in 2 ns, lifting VQB 0.6 V above VCC at ff_hot on every enable (3.9 V on the string's
+       copy, 0.55 V of forward base-collector bias on the quads), and no row could see it.
+     - Serious
+     - 400 kohm of rhigh into the switch's gate, so VCCBB turns over tens of nanoseconds; the
+       enable bench prints the rise of VBLO and VQB above VCC.
+     - Row ``enable_bias_rise`` (every corner): 31.8 mV at worst (limit 100). The fault
+       ``enable_supply_fast`` draws the gate resistor at its minimum length and fails the row in
+       the CI run.
+   * - M-2
+     - Two fault patches had stale context after the last edits of the top and the DAC, so
+       ``make test`` failed and CI stopped before sign-off.
+     - Serious
+     - Regenerated against the current sources.
+     - ``tests/test_fault_patches.py``: passes.
+   * - M-3
+     - The enable bench had no falling EN edge, though two rows claimed one; at disable VCCBB
+       collapsed in 3 ns and dipped VQB 0.17 V.
+     - Minor
+     - The bench's falling edge is the loss of VDDD with EN high, so EN falls with its driver. The
+       supply switch turns on through 400 kohm and off through 40 kohm (S-8), which keeps the dip
+       to a few millivolts.
+     - Rows ``enable_bias_dip``, ``disable_time`` and ``vce_enable``: 11.7 mV of dip at worst.
+
+Second review of the modes
+--------------------------
+
+A second read of the bias, the DACs and the benches after the first review's fixes found the cases
+below. The architecture's level shifters and sign-magnitude DACs are superseded by S-3 and S-7;
+its text is left as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and state
+   * - N-1
+     - A code written while the IP runs pulls VBNM through the DAC sources' feet, so the carrier
+       moves before it settles at its new level.
+     - Minor
+     - None in the circuit. The datasheet states that a full-scale code change (-64 to +63 at tt)
+       moves VBNM by up to about 9 mV and settles in about 0.3 us, from a scratch run of the whole
+       top at tt.
+     - The datasheet's trim section.
+   * - N-2
+     - The DAC's own budget had no row: its current out of the tails, the headroom of its sources
+       and its noise.
+     - Minor
+     - Rows ``trim_dac_current`` (at most 50 uA) and ``trim_dac_saturation`` (the least Vds -
+       Vdsat of the conducting sources at least 0 V), bench ``trim_dc``. The noise estimate
+       (``make noise``) runs with both DACs at code 0.
+     - 38.0 uA and 0.32 V at worst in the CI run. ``make noise``: the IF estimate rises 0.16 dB at
+       tt and 0.15 dB at ss_cold over the circuit without the modes; its operating point at ff_hot
+       does not converge (``doc/failures.rst``).
+   * - N-3
+     - The benches of the blocks alone and the bias loop tied EN to VCC, so the ratioed stage never
+       saw the logic level that drives it.
+     - Minor
+     - Every bench drives EN at 0.4 VCC through 1 kohm.
+     - Rows ``latch_asymmetry``, ``bias_lo_tail`` and the three blocks' own rows.
+   * - N-4
+     - The trim records show that a code found at 27 C does not hold over temperature. On the same
+       samples of the typical part it leaves the carrier at 39.1 to 78.1 dBc (13 of 29 samples
+       under 60 dBc) at -40 C and 49.8 to 76.8 dBc (7 of 29 under 60 dBc) at 85 C, and the codes
+       that the search finds there differ by up to 26.6 steps (11 mV input-referred) in one sample
+       at -40 C.
+     - Serious
+     - None yet. The datasheet tells the user to trim at the temperature of use. The source of the
+       offsets' drift in that sample is not found.
+     - Open: ``trim_drift`` in ``signoff/pending``; records ``make trim-temperature``.

@@ -399,3 +399,77 @@ With only EN and the two sign bits on level shifters, the whole circuit's runs s
 an inverter a DAC) was most of it. The DACs became two's complement, with every switch at VDDD, and
 the sign shifters went: the 30 ns speed test of the phasor bench fell to 50 s against 36 s for the
 circuit without mode blocks, with three runs sharing the machine.
+
+Latching EN shifter and its detector cost a tenth of every run
+--------------------------------------------------------------
+
+With the trim bits off the shifters, EN's latching level shifter and the VDDD detector that cleared
+it (17 transistors) still cost about 12% of every whole-circuit run, and CI took 270 CPU minutes
+against its 240. EN now crosses to VCC through a ratioed stage in the bias (a 200 kohm pull-down on
+the pin, an hv nFET against a long hv pFET, and an inverter), which holds no state and so needs no
+detector. Its pull-up draws only while EN is high.
+
+Standby operating point stalled
+-------------------------------
+
+With every tail off, the enable bench's operating point stalled on the LO input's HBTs at zero
+current. The bench now takes its start from a settle run with EN low and nodesets on the bias
+lines, and reads standby only once the mixers' inner nodes have charged.
+
+Mismatch sample 25 stalled in every stepping
+--------------------------------------------
+
+After the DACs went onto the tails, one phasor sample's operating point failed in gmin and source
+stepping. The DACs' stopped feet are held only by leakage and move exponentially with VBNM, so a
+start far from VBNM's level lost them. Every whole-circuit bench now sets a nodeset on VBNM near
+its level (``benches/modes.inc``).
+
+Trim search stopped on codes beyond the range
+---------------------------------------------
+
+The trim fault (the DAC's fixed source left off) pushed the solved codes to -83 and -45 at ss_cold,
+and the bench exited there, so the fault's row had no value and the faults check failed in CI. The
+bench now brings such codes into the range, checks the leakage there and prints how many it had to
+bring in (``codes_beyond_range``), which its own rows hold at 0.
+
+Step caps that moved a figure
+-----------------------------
+
+A 30 ps cap on the ramp bench failed at ff_hot, so the ramp and the enable keep 20 ps. An earlier
+start of the phasor window moved the untrimmed leakage of a sample by 3 dB, so the window still
+starts at 12 ns.
+
+Disable too slow, then too hard
+-------------------------------
+
+Left to its 400 kohm gate resistor, the level-shift supply switch took 300 ns to open, and 2 mA
+still flowed 80 ns after EN fell. A direct pull-up on the switch's gate opened it in a nanosecond
+and pulled VQB 0.2 V down. The switch now opens through its own 40 kohm path (about 20 ns) while
+it still turns on through 400 kohm, and a pFET sets the holds' delay node at once on disable; the
+supply current falls under 100 uA about 50 ns after EN.
+
+Noise operating point at ff_hot
+-------------------------------
+
+With the DACs and the enable in the circuit, the operating point of the held-divider noise deck
+fails at ff_hot: the first Newton step drives an HBT's temperature to NaN, gmin and source stepping
+fail, and the transient fallback ends with the bias off. Larger gmin, a shunt on every node, more
+steps, and nodesets on fewer nodes did not help. The ff_hot noise figure stays the one without the
+modes, and the datasheet says so.
+
+Control register timed at half its clock
+----------------------------------------
+
+The register's constraints first set a 40 ns SCLK period, so its slack rows held at 25 MHz rather
+than the 50 MHz that the modes call for. At 20 ns the routed register still meets timing, with
+1.97 ns of setup slack at the slow cells.
+
+Operating point of one sample at 85 C
+-------------------------------------
+
+In the trim records, mismatch sample 7 gave no figure at ff_hot and at 85 C on the typical part:
+the operating point of a check run failed in gmin and source stepping and in the transient
+fallback, on the LO input's HBTs. A nodeset on VBNM at its level there did not help, nor did
+starting from the operating point at code 0. Sample 28 gave none at 85 C, where a check run
+stopped on a singular matrix at VBLO. The same samples converge at 27 C and -40 C, CI does not run
+them, and the records list them as missing.

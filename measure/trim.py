@@ -22,7 +22,7 @@ class TrimError(MeasureError):
 Solution = namedtuple("Solution", "exact_i exact_q code_i code_q in_range")
 
 
-def _phasor(name, value):
+def checked_phasor(name, value):
     if value is None:
         raise TrimError(f"no {name} phasor")
     try:
@@ -38,7 +38,7 @@ def responses(zero, plus_i, plus_q, step):
     """Output phasor per code of the I and of the Q DAC, from the carrier at (0, 0), (step, 0) and (0, step)."""
     if isinstance(step, bool) or not isinstance(step, int) or step == 0 or abs(step) > FULL_SCALE:
         raise TrimError(f"the code step {step!r} is not a whole number from 1 to {FULL_SCALE} of either sign")
-    zero, plus_i, plus_q = (_phasor(name, value) for name, value in (("zero", zero), ("I step", plus_i), ("Q step", plus_q)))
+    zero, plus_i, plus_q = (checked_phasor(name, value) for name, value in (("zero", zero), ("I step", plus_i), ("Q step", plus_q)))
     response_i = (plus_i - zero) / step
     response_q = (plus_q - zero) / step
     for name, response in (("I", response_i), ("Q", response_q)):

@@ -2,8 +2,8 @@
 
 current_design islquad_ctrl
 
-# SCLK at most 25 MHz, 50% duty
-set period 40.0
+# SCLK at most 50 MHz, 50% duty
+set period 20.0
 create_clock -name sclk -period $period [get_ports SCLK]
 set_clock_uncertainty -setup 0.2 [get_clocks sclk]
 set_clock_uncertainty -hold 0.05 [get_clocks sclk]
