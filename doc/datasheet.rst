@@ -390,21 +390,20 @@ that both signs are needed, and then checks the rounded codes. The range, step a
 come from ``trim_dc`` (the DAC through the extracted mixer at DC) and the leakage from ``trim``,
 both in the CI run.
 
-Over 30 mismatch samples at each corner (``make trim-corners``, run
-``build/records/trim_corners``, extracted blocks), the search leaves the carrier at 69.1 dBc or
-better at tt, 69.4 dBc at ss_cold and 70.4 dBc at ff_hot, from 35.2 to 45.3 dBc before it, and no
-code falls beyond the range. The codes run from -37 to -8 on I and from 6 to 35 on Q with the
-bench's offsets of 8 mV. At ff_hot one sample (7) gave no figure, because the operating point of
-its check run did not converge.
+Over 30 mismatch samples at each corner (``make trim-corners``, run ``build/records/trim_corners``,
+extracted blocks), the search leaves the carrier at 69.1 dBc or better at tt, 69.4 dBc at ss_cold
+and 70.4 dBc at ff_hot, from 35.2 to 45.3 dBc before it with the bench's offsets, and no code falls
+beyond the range. The codes run from -37 to -8 on I and from 6 to 35 on Q. At ff_hot one sample
+(7) gave no figure, because the operating point of its check run did not converge.
 
 The trim drifts with temperature, so trim the part at the temperature of use and again when it
-moves. With the codes found at 27 C, the same samples of the typical part leave the carrier at 39.1
-to 78.1 dBc (13 of 29 samples under 60 dBc) at -40 C and 49.8 to 76.8 dBc (7 of 29 under 60 dBc) at
-85 C (``make trim-temperature``, run ``build/records/trim_drift``). Searched again there (run
-``build/records/trim_temperature``), they reach 70.3 dBc or better at -40 C and 71.0 dBc or better
-at 85 C, with codes that differ from those at 27 C by up to 26.6 steps on I (one sample) and 7.6 on
-Q at -40 C, and by up to 5.1 and 6.5 steps at 85 C. Two samples (7 and 28) gave no figure at 85 C,
-because the operating point of a check run did not converge.
+moves. With the codes found at 27 C, 29 of the same 30 samples of the typical part leave the
+carrier at 39.1 to 78.1 dBc at -40 C (13 of them under 60 dBc) and at 49.8 to 76.8 dBc at 85 C
+(7 under 60 dBc), in run ``build/records/trim_drift`` of ``make trim-temperature``. Searched again
+there (run ``build/records/trim_temperature``), they reach 70.3 dBc or better at -40 C and 71.0 dBc
+or better at 85 C, with codes that differ from those at 27 C by up to 26.6 steps on I (one sample)
+and 7.6 on Q at -40 C, and by up to 5.1 and 6.5 steps at 85 C. Two samples (7 and 28) gave no
+figure at 85 C, because a check run did not converge.
 
 A code written while the IP runs moves the mixers' tail bias through the DAC sources: a
 full-scale change (-64 to +63 at tt) lifts VBNM by up to about 9 mV, and the carrier settles at
