@@ -535,7 +535,7 @@ Noise estimate
 
 ngspice's devices are silent in transient, so the noise of this clocked circuit is an estimate from
 .noise with the divider held in one state (``make noise``, run ``build/records/noise`` on commit
-b207e22). The clock is held high by pulling the S2D's unused base 20 mV down through 100 kohm, and
+812d308). The clock is held high by pulling the S2D's unused base 20 mV down through 100 kohm, and
 each master latch is held by 300 uA drawn from one side. The estimate leaves out the quads'
 switching noise and the conversion of edge jitter to phase noise.
 

@@ -457,8 +457,8 @@ circuit as described under S-3 to S-6 and M-1 to M-3 below; the findings stand a
      - One session a sample, every code pair and the check from its own operating point over two IF
        periods (S-4); 10 samples at tt and the two extreme corners in CI; the enable bench spans
        350 ns; step caps where they move no figure (S-5).
-     - The CPU line of ``.ci/run``: 227 CPU minutes and 45 minutes of wall time on 8 cores
-       (budget 240 CPU minutes and about 40 minutes), with other runs sharing the machine.
+     - The CPU line of ``.ci/run``: 222 CPU minutes and 39 minutes of wall time on 8 cores
+       (budget 240 CPU minutes and about 40 minutes).
    * - E-5, E-12
      - A range of +-15 mV is only 2.3 times the worst untrimmed sample, and the DAC's range is least
        where rppd is lowest.

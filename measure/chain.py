@@ -243,15 +243,10 @@ def window_phasor(data, signals, start):
 
 
 def checked(name, value):
-    if value is None:
-        raise ChainError(f"no {name} phasor")
     try:
-        value = complex(value)
-    except (TypeError, ValueError):
-        raise ChainError(f"the {name} phasor {value!r} is not a number") from None
-    if not (math.isfinite(value.real) and math.isfinite(value.imag)):
-        raise ChainError(f"the {name} phasor is not finite")
-    return value
+        return trim.checked_phasor(name, value)
+    except trim.TrimError as error:
+        raise ChainError(str(error)) from None
 
 
 def referred(step, divider):

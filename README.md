@@ -31,11 +31,11 @@ directly or through `islquad_ctrl`, a 3-wire serial register taken through the k
 Every figure below comes from one whole run of `.ci/run` on a clean clone (the run recorded under
 Status), which runs `signoff run` on `signoff/islquad.toml`, `signoff/divider.toml`,
 `signoff/mixer.toml` and `signoff/lo_input.toml`. The divider, the mixers and the LO input are
-simulated as extracted from their layouts (capacitance only, each transistor's fingers merged),
-and the bias with its enable, the trim DACs and the top with its summing loads from their
-schematics. The control register's figures come from its RTL, its flow and its final netlist. Model figures come from
-the real-number model, fitted at each corner to its own transistor run. The mismatch figures are
-over 30 fixed-seed samples at tt. The corners are tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C,
+simulated as extracted from their layouts (capacitance only, each transistor's fingers merged), and
+the bias with its enable, the trim DACs and the top with its summing loads from their schematics.
+The control register's figures come from its RTL, its flow and its final netlist. Model figures come
+from the real-number model, fitted at each corner to its own transistor run. The mismatch figures
+are over 30 fixed-seed samples at tt. The corners are tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, -40 C,
 wcs passives and HBTs) and ff_hot (ff, 3.3 V, 85 C, bcs).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
@@ -82,9 +82,8 @@ wcs passives and HBTs) and ff_hot (ff, 3.3 V, 85 C, bcs).
 The image figures without mismatch are set by the drawn mixers and divider, and the model follows
 them within 0.006 dB. The largest collector to emitter voltage is the IF VGA input pair's in every
 case: 1.38 V in a trim run of one mismatch sample at tt, 1.34 V in the model's transistor run at
-ss_cold and 1.26 V in the phasor run at ff_hot. Each
-drawn block also passes DRC and LVS in its own configuration, where LVS catches its planted
-wiring fault.
+ss_cold and 1.26 V in the phasor run at ff_hot. Each drawn block also passes DRC and LVS in its own
+configuration, where LVS catches its planted wiring fault.
 
 Other figures of the same run, at tt unless named:
 
@@ -123,11 +122,10 @@ mismatch-corners`, `doc/crossings.rst`), the mixer's linearity and common-mode a
 ## Using it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Icarus Verilog, Python 3 with NumPy,
-pytest and matplotlib, KLayout's Python module (`$PYTHON_EXE`), Magic and netgen, the
-OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD, and `signoff`, the sign-off command
-installed on the design machines. The project signs off only what
-`signoff run` ends with a last line of SIGNOFF PASS; SIGNOFF OPEN means that everything that
-failed stands in `signoff/pending`.
+pytest and matplotlib, KLayout's Python module (`$PYTHON_EXE`), Magic and netgen, the OpenROAD-flow-
+scripts under `$FLOW_HOME` with Yosys and OpenROAD, and `signoff`, the sign-off command installed on
+the design machines. The project signs off only what `signoff run` ends with a last line of SIGNOFF
+PASS; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 Run the modulator at the typical corner and print its figures:
 
@@ -149,18 +147,17 @@ divider, mixer and LO input (DRC, LVS, extraction) and run each alone. `make all
 it needs KLayout's Python module and Magic as `signoff extract` calls it. `make layout-png`
 redraws `doc/divider_layout.png`, `doc/mixer_layout.png` and `doc/lo_input_layout.png`.
 
-The records outside CI are make targets: `make lo-sweep` (LO level from -6 to +6 dBm),
-`make crossings` (crossed corners of `records/crossings.toml`), `make mismatch-corners`
-(30 samples at ss_cold and ff_hot), `make datasheet` (the datasheet's curves, among them the
-tone bench at 0.5, 0.8, 1.0 and 1.3 V peak), `make noise` (the noise estimate) and
-`make lo-absent`, and `make common-mode` (the tone bench with the baseband common mode at 1.4 and
-1.6 V). `make trim-corners` runs the trim search over 30 samples at tt, ss_cold and ff_hot
-(about three CPU hours), `make trim-temperature` runs it on the same samples of the typical part at
--40 and 85 C and checks there the codes found at 27 C (about four CPU hours), and `make chain`
-writes EN and a trim code through the control register in ngspice's d_cosim with Icarus and
-checks the carrier step against the pins driven directly (about 40 CPU minutes). All three use
-`records/trim.toml` or `records/chain.toml`. `make noise` and `make lo-absent` use `records/datasheet.toml`. Each takes `JOBS=N`
-for its cores.
+The records outside CI are make targets: `make lo-sweep` (LO level from -6 to +6 dBm), `make
+crossings` (crossed corners of `records/crossings.toml`), `make mismatch-corners` (30 samples at
+ss_cold and ff_hot), `make datasheet` (the datasheet's curves, among them the tone bench at 0.5,
+0.8, 1.0 and 1.3 V peak), `make noise` (the noise estimate) and `make lo-absent`, and `make common-
+mode` (the tone bench with the baseband common mode at 1.4 and 1.6 V). `make trim-corners` runs the
+trim search over 30 samples at tt, ss_cold and ff_hot (about three CPU hours), `make trim-
+temperature` runs it on the same samples of the typical part at -40 and 85 C and checks there the
+codes found at 27 C (about four CPU hours), and `make chain` writes EN and a trim code through the
+control register in ngspice's d_cosim with Icarus and checks the carrier step against the pins
+driven directly (about 40 CPU minutes). All three use `records/trim.toml` or `records/chain.toml`.
+`make noise` and `make lo-absent` use `records/datasheet.toml`. Each takes `JOBS=N` for its cores.
 
 | Path | Contents |
 |---|---|
@@ -282,14 +279,19 @@ at every corner. Every row of the specification and every project row is met, th
 them: the enable, the carrier-leakage trim and the control register through the OpenROAD flow.
 `signoff/pending` lists the parts not built yet: the layouts of the bias and the trim DACs, the
 baseband inputs that a baseband filter drives with ease, the wider image margin, and the core
-assembled and extracted whole with its abstract.
+assembled and extracted whole with its abstract. It also lists the trim's drift with temperature:
+a code found at 27 C leaves the carrier at 39.1 dBc at -40 C in the worst of 29 samples of the
+typical part (`make trim-temperature`, `doc/datasheet.rst`), so the part must be trimmed at the
+temperature of use.
 
 CI (`.ci/run`) installs its packages, builds the layouts, the extractions and the bench files,
-runs the tests, runs `signoff run` whole on every configuration in `signoff/`, and prints
-`signoff/pending` and the time it used. The whole run on a clean clone that made the figures
-above (commit b207e22) took 45 minutes of wall time and 227 CPU minutes on 8 cores, with a few
-other runs sharing the machine, within the budget of 240 CPU minutes and about 40 minutes of wall
-time. Every configuration ended SIGNOFF PASS. The 33 phasor runs (30 of them mismatch samples)
+runs the tests, runs `signoff run` whole on every configuration in `signoff/` (the three drawn
+blocks' own configurations beside the modulator's), and prints `signoff/pending` and the time it
+used. The whole run on a clean clone that made the figures above (commit 812d308) took 39 minutes
+of wall time and 222 CPU minutes on 8 cores, within the budget of 240 CPU minutes and about 40
+minutes of wall time, and every configuration ended SIGNOFF PASS. An earlier whole run on commit
+b207e22, with the register timed at 25 MHz and the blocks' configurations run after the
+modulator's, gave every other figure the same. The 33 phasor runs (30 of them mismatch samples)
 take about a third of the simulation time, the three supply ramps about a sixth, the divider runs
 a ninth, the trim search (10 samples at tt and the two extreme corners) and the model runs about a
 tenth each, and the tone and enable runs, the faults and the three drawn blocks' own
