@@ -9,7 +9,38 @@ from measure import bench, ctrl_flow
 CASES = os.path.join(os.path.dirname(__file__), "cases", "ctrl")
 
 
+RULES = {"M1.b": "5.16.M1.b : Min. Metal1 space or notch = 0.18 um", "M2.a": "5.17.M2.a : Min. Metal2 width = 0.2 um"}
+
+
+def drc_report(rules, markers):
+    """A report database as the kit's KLayout DRC deck writes it, with one marker a (rule, edge pair)."""
+    categories = "".join(f"  <category>\n   <name>{rule}</name>\n   <description>{RULES[rule]}</description>\n"
+                         "  </category>\n" for rule in rules)
+    items = "".join(f"  <item>\n   <tags />\n   <category>'{rule}'</category>\n   <cell>islquad_ctrl</cell>\n"
+                    f"   <visited>false</visited>\n   <multiplicity>1</multiplicity>\n   <values>\n"
+                    f"    <value>edge-pair: {pair}</value>\n   </values>\n  </item>\n" for rule, pair in markers)
+    return ("<?xml version='1.0' encoding='utf-8'?>\n<report-database>\n"
+            " <description>Main DRC Run Report at</description>\n <original-file />\n"
+            f" <top-cell>islquad_ctrl</top-cell>\n <categories>\n{categories} </categories>\n"
+            " <cells>\n  <cell>\n   <name>islquad_ctrl</name>\n  </cell>\n </cells>\n"
+            f" <items>\n{items} </items>\n</report-database>\n")
+
+
+MARKERS = [("M1.b", "(10.1,20.4;10.1,21.0)|(10.25,21.0;10.25,20.4)"),
+           ("M2.a", "(40.0,5.0;40.0,6.0)|(40.15,6.0;40.15,5.0)"),
+           ("M1.b", "(60.2,30.1;60.2,30.9)|(60.35,30.9;60.35,30.1)")]
+
+# Report databases are written here rather than kept as files
+REPORTS = {
+    "drc_clean.lyrdb": drc_report(["M1.b"], []),
+    "drc_markers.lyrdb": drc_report(["M1.b", "M2.a"], MARKERS),
+}
+REPORTS["drc_truncated.lyrdb"] = REPORTS["drc_markers.lyrdb"][:337]
+
+
 def case(name):
+    if name in REPORTS:
+        return REPORTS[name]
     with open(os.path.join(CASES, name), encoding="utf-8") as file:
         return file.read()
 
