@@ -94,6 +94,8 @@ Operating conditions
      - Range
    * - Supply
      - 2.7 to 3.3 V
+   * - Supply ramp
+     - VCC rises from 0 V over 1 us or longer
    * - Temperature
      - -40 to 85 C
    * - LO input
@@ -106,6 +108,10 @@ Operating conditions
      - VDDD 1.08 to 1.32 V; EN, TI and TQ at VDDD levels
    * - Load
      - The IF VGA input pair (npn13G2 pair, 300 ohm emitter degeneration, 100 uA reference)
+
+A much faster supply ramp takes the LO input's LO-side npn13G2 above 1.5 V collector to emitter,
+because the input pair's bases lag VBLO through their 8 ns time constants. The ``ramp`` bench runs
+the 1 us ramp at every corner.
 
 Performance
 -----------
@@ -299,7 +305,10 @@ When EN rises, the pin switch closes at once and the held lines are released 40 
 after the pin's own charge has drained into the held gate net. The level-shift supply turns on
 over some tens of nanoseconds through a 400 kohm gate resistor, because the mixers decouple their
 quad bases to it. When EN falls, the holds close at once and the supply switch opens through its
-own 40 kohm path, so the supply current falls under 100 uA within about 50 ns.
+own 40 kohm path. The supply current takes longer to fall the longer the part has been on: once
+enabled, the switch's gate settles to ground through the 400 kohm resistor, so at disable the
+pull-up has further to take it before the switch opens, and the level shift flows from VCC into the
+baseband pins until it does.
 
 .. list-table::
    :header-rows: 1
@@ -320,7 +329,8 @@ own 40 kohm path, so the supply current falls under 100 uA within about 50 ns.
      - 153
      - 183
      - 138
-   * - From VDDD lost with EN high until the supply current stays under 100 uA (ns)
+   * - From VDDD lost with EN high, 239 ns after EN rises, until the supply current stays under
+       100 uA (ns)
      - at most 1000
      - 51
      - 47
@@ -335,6 +345,9 @@ own 40 kohm path, so the supply current falls under 100 uA within about 50 ns.
      - 19.9
      - 11.4
      - 31.8
+
+The turn-off figure holds for the bench's sequence: a part enabled for longer than 239 ns takes
+longer to turn off, because its supply switch's gate has settled further toward ground.
 
 The figures come from the ``enable`` bench of the CI run, with the divider, the mixers and the LO
 input extracted and the bias and the top as schematics. The bench starts in standby with VDDD up,

@@ -666,3 +666,9 @@ its text is left as written.
      - None yet. The datasheet tells the user to trim at the temperature of use. The source of the
        offsets' drift in that sample is not found.
      - Open: ``trim_drift`` in ``signoff/pending``; records ``make trim-temperature``.
+   * - N-5
+     - Scratch runs: ramps faster than 1 us overstress the LO input's npn13G2; the turn-off figure
+       holds only for the bench's sequence.
+     - Minor
+     - Datasheet and README name a 1 us least ramp and the turn-off's sequence.
+     - Documents alone.

@@ -445,8 +445,9 @@ Disable too slow, then too hard
 Left to its 400 kohm gate resistor, the level-shift supply switch took 300 ns to open, and 2 mA
 still flowed 80 ns after EN fell. A direct pull-up on the switch's gate opened it in a nanosecond
 and pulled VQB 0.2 V down. The switch now opens through its own 40 kohm path (about 20 ns) while
-it still turns on through 400 kohm, and a pFET sets the holds' delay node at once on disable; the
-supply current falls under 100 uA about 50 ns after EN.
+it still turns on through 400 kohm, and a pFET sets the holds' delay node at once on disable; in
+the enable bench, EN falling 239 ns after it rose, the supply current falls under 100 uA in about
+50 ns.
 
 Noise operating point at ff_hot
 -------------------------------

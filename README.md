@@ -66,7 +66,7 @@ wcs passives and HBTs) and ff_hot (ff, 3.3 V, 85 C, bcs).
 | Least clock edge of the LO input alone, 0.5 GHz at -6 dBm (V/ns, `signoff/lo_input.toml`) | at least 5.0 | 7.71 | 9.46 | 6.06 | `lo_input_alone` |
 | Standby current, EN low: VCC plus the reference mirror's output (uA) | at most 10 | 1.65 | 1.51 | 1.49 | `enable` |
 | EN rising to the output within 0.5 dB, bias within 1% and the divider counting (ns) | at most 1000 | 153 | 183 | 138 | `enable` |
-| VDDD lost with EN high to the supply current under 100 uA (ns) | at most 1000 | 51 | 47 | 53 | `enable` |
+| VDDD lost with EN high, 239 ns after EN rises, to the supply current under 100 uA (ns) | at most 1000 | 51 | 47 | 53 | `enable` |
 | Largest fall of VBLO or VQB through both EN edges (mV) | at most 100 | 7.5 | 11.7 | 6.6 | `enable` |
 | Largest rise of VBLO or VQB above VCC (mV) | at most 100 | 19.9 | 11.4 | 31.8 | `enable` |
 | Trim range, input-referred, the lesser sign (mV) | at least 20 | 26.3 | 26.6 | 25.1 | `trim_dc` |
@@ -83,7 +83,8 @@ The image figures without mismatch are set by the drawn mixers and divider, and 
 them within 0.006 dB. The largest collector to emitter voltage is the IF VGA input pair's in every
 case: 1.38 V in a trim run of one mismatch sample at tt, 1.34 V in the model's transistor run at
 ss_cold and 1.26 V in the phasor run at ff_hot. Each drawn block also passes DRC and LVS in its own
-configuration, where LVS catches its planted wiring fault.
+configuration, where LVS catches its planted wiring fault. A part enabled for longer than the
+enable bench's 239 ns takes longer to turn off than the table gives (`doc/datasheet.rst`, Enable).
 
 Other figures of the same run, at tt unless named:
 
@@ -177,7 +178,7 @@ driven directly (about 40 CPU minutes). All three use `records/trim.toml` or `re
 
 | Port | Level |
 |---|---|
-| VCC, GND | 2.7 to 3.3 V, -40 to 85 C |
+| VCC, GND | 2.7 to 3.3 V, rising from 0 V over at least 1 us; -40 to 85 C |
 | LO | 0.5 to 3.2 GHz sine from 50 ohm, 0 dBm; 1.52 GHz in use |
 | BBIP, BBIN, BBQP, BBQN | 1.5 V common mode (1.4 to 1.6 V), 1.0 V differential nominal, 1.3 V peak; each pin sources about 0.5 mA into the driver |
 | IFP, IFN | 380 MHz differential, common mode VCC - 0.25 V, into the IF VGA input pair |
